@@ -1,0 +1,61 @@
+# Stilra
+
+Stilra is a register-cell library for IHP SG13G2. Control logic at 0.4 V to 1.0 V writes trim and
+configuration registers that live at 1.2 V, and the Stilra cells shift the written signal up inside the write
+path. Every cell has one supply (VDD and VSS), and a low-swing signal enters on an ordinary pin. The cells sit
+on a 12-track row of 5.04 um (site `stl_site`, 0.48 um by 5.04 um), and every cell and view name carries the
+prefix `stl_`.
+
+| Cell | Pins | Function | State |
+|---|---|---|---|
+| stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | drawn, LEF |
+| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter | in design |
+
+The cells still to come (latch, register bit, buffer, drives, tie and fill cells) and every other open item are
+listed in `signoff/pending`.
+
+## What you need
+
+- The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), as `$PDK_ROOT/ihp-sg13g2`.
+- A Python 3.11 with KLayout's Python module `klayout` and pytest, given as `$PYTHON_EXE`
+  (default `/opt/eda/bin/python3`).
+- ngspice, Magic, netgen, Yosys and OpenROAD on `PATH`.
+- `signoff`, the sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Building
+
+```
+make          # every view: GDS, LEF and the site LEF
+make test     # the project's tests, a rebuild from source, the row checks and signoff
+```
+
+`make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
+runs `signoff run signoff/stl_cells.toml` whole and prints the open items. It fails when the verdict is
+`SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+| View | Where | Made by |
+|---|---|---|
+| CDL | `cells/CELL/CELL.cdl` | hand-written |
+| PCell | `pcells/stilra/`, KLayout library "Stilra" | hand-written Python |
+| GDS | `build/gds/CELL.gds` (not committed) | `make gds` |
+| LEF | `cells/CELL/CELL.lef`, `lef/stl_site.lef` | `make lef`, `make site` |
+
+The GDS of a cell is its PCell placed with fixed parameters and flattened into one cell of the cell's name, with
+the pin labels in that cell. To use the PCells in KLayout, put `pcells` on the Python path and import `stilra`,
+then call `stilra.library()`, which registers the library "Stilra".
+
+## The row
+
+| Item | Value | Source |
+|---|---|---|
+| height | 5.04 um, 12 Metal1 tracks of 0.42 um at y = 0.42 k | technology LEF |
+| site width | 0.48 um, Metal2 tracks at x = 0.24 + 0.48 k | technology LEF |
+| rails | VSS at y = 0, VDD at y = 5.04, Metal1, 0.26 um wide | `tech/stl_row.py` |
+| NWell | from y = 2.52 um to 5.43 um, 0.24 um past both side edges (NW.e) | `tech/stl_row.py` |
+| pSD | y = -0.18 to 0.18 um and 2.52 to 4.86 um, 0.075 um past both side edges | `tech/stl_row.py` |
+| tap distance | 17.28 um, widest cell below 34.08 um | `tech/stl_taps.py` |
+
+Rows alternate between N and FS and share their rails. Only `stl_tap` draws Activ under the rails. Every other
+cell is tapless, and a signal pin holds a Via1 landing at a Metal2 track and a Metal1 track (tracks 1 to 11).
+The rule values come from the kit's own files through `tech/stl_rules.py`, and no rule value is typed by hand.
