@@ -15,16 +15,16 @@ all: gds lef site
 
 gds: $(GDS)
 
-build/gds/%.gds: $(DRAWING) cells/%/%.cdl
-	$(PYTHON) -m stilra.gds $* --out build/gds
-
 lef: $(LEF)
 
-define lef_rule
+define cell_rules
+build/gds/$(1).gds: $$(DRAWING) cells/$(1)/$(1).cdl
+	$$(PYTHON) -m stilra.gds $(1) --out build/gds
+
 cells/$(1)/$(1).lef: build/gds/$(1).gds
 	$$(PYTHON) -m stilra.lef $(1) --gds build/gds
 endef
-$(foreach cell,$(CELLS),$(eval $(call lef_rule,$(cell))))
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 site: lef/stl_site.lef
 
