@@ -20,9 +20,9 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - high
      - Every cell draws NWell 0.24 um (NW.e) and pSD 0.075 um (at least pSD.c1) past both side edges, at the
        template's heights. ``stl_tap`` is one site and the row end cap.
-     - ``signoff run`` drc (each cell laid between taps) and abutment on ``stl_tap``; the row check
-       ``tech/stl_checks.py`` on every drawn cell, with ``tests/test_checks.py`` moving an edge by 5 nm.
-       The routed block comes with the register file (pending).
+     - ``signoff run`` drc (each cell laid between taps) and abutment on ``stl_tap`` and ``stl_lsup_x1``;
+       the row check ``tech/stl_checks.py`` on every drawn cell, with ``tests/test_checks.py`` moving an
+       edge by 5 nm. The routed block comes with the register file (pending).
    * - R2
      - Without ``levels``, signoff drives A of ``stl_lsup_x1`` from 0 V to VDD and passes a shifter that
        fails at 0.5 V.
@@ -64,7 +64,8 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - medium
      - ``make gds`` flattens each placed PCell into one cell named after it, labels included, without context
        information.
-     - ``tests/test_views.py`` (one flat cell, labels in it, no context record); ``signoff run`` lvs and pex.
+     - ``tests/test_views.py`` (one flat cell, labels in it, no context record) on ``stl_tap`` and
+       ``stl_lsup_x1``; ``signoff run`` lvs and pex on both.
    * - R8
      - Subtracting the widest cell from the latch-up distance shrinks the tap pitch until no row can be placed.
      - medium
@@ -86,3 +87,57 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - ``stl_fill_1`` and ``stl_fill_4`` carry dummy Activ and GatPoly, and the die's fill margin is sized from
        a density estimate.
      - The block's full DRC with density, with the fill cells (pending).
+
+Second review
+-------------
+
+A second reading of the plan raised five cases. Each was run where a part exists, and the part that does not
+exist yet carries the rule in its description and a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - The 0.5 V full-swing target binds only at 1.20 V and 1.08 V. At 1.32 V and -40 C a pull-up gated by the
+       input sees 0.82 V of overdrive, and the slow-NMOS fast-PMOS corner is never run.
+     - high
+     - The sizing benches run ss and sf at 1.32 V and -40 C with VIN = 0.5 V for both forms of the shifter.
+       The paper's form needs 0.522 V at ss and passes at sf with under 5 mV of margin, and the miss is
+       listed. The ratioed variant passes both. A binding row at these conditions needs the study's [[spec]]
+       rows, which come with the study.
+     - ``python3 study/sizing/run.py`` (rows ss_1p32V_m40C and sf_1p32V_m40C)
+   * - S2
+     - The slow Liberty is hot, so no timing view shows the longer delay of a rising low-swing input at ss and
+       -40 C, and a write pulse set from the slow view can be too short.
+     - high
+     - A locked corner ss, 1.08 V, -40 C, VIN = 0.5 V is needed. The project cannot add a locked corner, so
+       the case stays open on the pending list for the specification's owner.
+     - none yet (pending)
+   * - S3
+     - ``stl_lslat_x1`` takes D and EN at VIN but is simulated only at the three Liberty corners, so a latch
+       that stalls at ss, -40 C and 0.5 V passes every row.
+     - high
+     - The full-swing and lowest-swing benches will run on ``stl_lslat_x1`` too, capturing and holding both
+       data values, at the shifter's binding conditions. The cell is not built yet.
+     - none yet (pending)
+   * - S4
+     - No gap is set between wsel falling and wload rising, so new data can pass the latches while GN is
+       still low and overwrite the word just written.
+     - medium
+     - ``block/regfile/README.rst`` states the rule: a minimum time from wsel falling to wload rising, taken
+       from the extracted paths over all corners and VIN from 0.5 V to 1.0 V, and constrained in the SDC.
+       The block is not built yet.
+     - none yet (pending)
+   * - S5
+     - The full-swing target is judged on nominal devices only, so a shifter with a few millivolts of margin
+       passes while a mismatched instance fails.
+     - medium
+     - The sizing benches run 30 fixed-seed mismatch samples at ss, -40 C, 1.08 V and 1.32 V with VIN = 0.5 V
+       for both forms. A gated [[spec]] row with ``samples = 30`` comes with the study.
+     - ``python3 study/sizing/run.py --mismatch 30``

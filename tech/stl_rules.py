@@ -115,6 +115,8 @@ def read_tech_lef(path):
             found = re.search(rf"^\s*{key}\s+([-\d.]+)\s*;", body, re.M)
             if found:
                 entry[key] = float(found.group(1))
+        for side, first, second in re.findall(r"^\s*ENCLOSURE\s+(BELOW|ABOVE)\s+([\d.]+)\s+([\d.]+)\s*;", body, re.M):
+            entry[f"ENCLOSURE {side}"] = (float(first), float(second))
         direction = re.search(r"^\s*DIRECTION\s+(\w+)", body, re.M)
         if direction:
             entry["DIRECTION"] = direction.group(1)

@@ -8,7 +8,7 @@ if str(ROOT) not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
-from . import tap  # noqa: E402
+from . import lsup, tap  # noqa: E402
 from .functions import pin_direction  # noqa: E402,F401
 
 LIBRARY = "Stilra"
@@ -16,6 +16,7 @@ LIBRARY = "Stilra"
 # Cell name, PCell class and the fixed parameters that the GDS writer places
 CELLS = {
     "stl_tap": (tap.Tap, {"sites": 1}),
+    "stl_lsup_x1": (lsup.Lsup, {"drive": 1}),
 }
 
 

@@ -1,0 +1,107 @@
+# Channel cell drawing
+import klayout.db as db
+import pytest
+
+import stilra
+from stilra import cdl, lsup
+from stilra.channel import ChannelCell, LayoutError, Place, Route, device_width, pack
+from stilra.kit import Canvas
+from tech import stl_taps
+
+INVERTER = """.SUBCKT stl_testinv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.95u l=0.13u ng=1
+.ENDS
+"""
+
+
+def canvas():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return Canvas(layout, layout.create_cell("stl_testinv"))
+
+
+def circuit():
+    return cdl.parse(INVERTER)["stl_testinv"]
+
+
+def inverter(gap=None):
+    paint = canvas()
+    paint.frame(4)
+    cell = ChannelCell(paint, circuit(), 4, lsup.CHANNEL)
+    cell.place(Place("MN0", paint.row.edge_margin))
+    cell.place(Place("MP0", paint.row.edge_margin))
+    cell.route(Route("A", 6, [("MN0", "g"), ("MP0", "g")], pin=paint.row.track_x(1)))
+    cell.route(Route("Y", 7, [("MN0", "d"), ("MP0", "d")], pin=paint.row.track_x(1)))
+    return paint, cell
+
+
+def test_inverter_draws_clean():
+    _, cell = inverter()
+    assert cell.check() == []
+
+
+@pytest.mark.parametrize("first,second", [("A", "Y"), ("Y", "A")])
+def test_nets_just_closer_than_metal1_space_fail(first, second):
+    """Two trunks 5 nm short of M1.b apart fail, in either order; at M1.b they pass."""
+    paint, cell = inverter()
+    space = paint.rule("M1.b")
+    for distance, faults in ((space, 0), (space - 5, 1)):
+        cell.nets.pop(("metal1", "X"), None)
+        cell.nets.pop(("metal1", "Z"), None)
+        cell.add("metal1", first + "x", db.Box(0, 100, 500, 300))
+        cell.add("metal1", second + "z", db.Box(500 + distance, 100, 1000, 300))
+        found = [fault for fault in cell.check() if first + "x" in fault and second + "z" in fault]
+        assert len(found) == faults
+        cell.nets.pop(("metal1", first + "x"))
+        cell.nets.pop(("metal1", second + "z"))
+
+
+def test_touching_nets_fail():
+    _, cell = inverter()
+    cell.add("metal2", "A", db.Box(0, 0, 300, 300))
+    cell.add("metal2", "Y", db.Box(100, 100, 400, 400))
+    assert any("A and Y" in fault for fault in cell.check())
+
+
+def test_finger_past_zone_fails():
+    paint = canvas()
+    paint.frame(4)
+    cell = ChannelCell(paint, circuit(), 4, lsup.CHANNEL)
+    limit = cell.zone_limit("nmos") - paint.row.nmos.bottom
+    assert limit == 935
+    with pytest.raises(LayoutError, match="past the channel"):
+        cell.place(Place("MN1", paint.row.edge_margin))
+
+
+def test_device_outside_cell_fails():
+    paint = canvas()
+    cell = ChannelCell(paint, circuit(), 1, lsup.CHANNEL)
+    with pytest.raises(LayoutError, match="leaves the cell"):
+        cell.place(Place("MN0", paint.row.edge_margin))
+
+
+def test_terminal_on_wrong_net_fails():
+    paint = canvas()
+    cell = ChannelCell(paint, circuit(), 4, lsup.CHANNEL)
+    cell.place(Place("MN0", paint.row.edge_margin))
+    with pytest.raises(LayoutError, match="not Y"):
+        cell.route(Route("Y", 6, [("MN0", "g")]))
+    with pytest.raises(LayoutError, match="outside the channel"):
+        cell.route(Route("A", 3, [("MN0", "g")]))
+
+
+def test_pack_keeps_activ_space():
+    paint = canvas()
+    edges, right = pack(paint, circuit(), ["MN0", "MP0"], 105)
+    assert edges["MP0"] - edges["MN0"] == device_width(paint, circuit().device("MN0")) + paint.rule("Act.b")
+
+
+def test_every_cell_fits_between_taps(tmp_path):
+    from stilra import gds
+    for name in stilra.CELLS:
+        layout = gds.build(name)
+        width = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width() / 1000
+        print(name, width, "um")
+        stl_taps.check_cell_width(width)
