@@ -1,0 +1,154 @@
+# ngspice decks and their output
+import re
+
+from .setup import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, kit_models, spice_options
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MARK = "@point"
+
+
+class DeckError(Exception):
+    pass
+
+
+def spiceinit(corner):
+    _, _, plugins = kit_models(corner)
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{path}'" for path in plugins]) + "\n"
+
+
+def header(title, corner, netlist):
+    library, section, _ = kit_models(corner)
+    return [
+        f"* {title}",
+        f".option {spice_options()}",
+        f".lib {library} {section}",
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g} vin={corner.vin:g}",
+        "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+    ]
+
+
+def instance(cell, pins, nodes):
+    return f"XDUT {' '.join(nodes[pin] for pin in pins)} {cell}"
+
+
+def edge_times(slew_ns, window_ns):
+    """Start, ramp and hold of the two input edges of a point, in ns."""
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    start = 0.1
+    return start, ramp, window_ns
+
+
+def window(slew_ns, load_pf, scale=1.0):
+    """Settling time after an edge, in ns, long enough for the slow corner's heaviest load."""
+    return scale * (12.0 + 15.0 * load_pf + 2 * slew_ns / (SLEW_HIGH - SLEW_LOW))
+
+
+def arc_deck(cell, netlist, pins, corner, related, output, related_swing, output_sense, points):
+    """One transient a point: the related pin rises, holds, falls and holds; output loaded by CL.
+
+    points is a list of (i, j, slew_ns, load_pf, scale). ngspice takes its own steps, at most a
+    twentieth of an edge's window, under the tolerances of the sign-off configuration."""
+    nodes = {pin: pin.lower() for pin in pins}
+    nodes.update({"VDD": "vdd", "VSS": "vss"})
+    lines = header(f"{cell} {related} to {output} at {corner.name}", corner, netlist)
+    lines += [
+        f"V{related} {nodes[related]} 0 PULSE(0 {related_swing:g} 0.1n 0.1n 0.1n 1n 4n)",
+        instance(cell, pins, nodes),
+        f"CL {nodes[output]} 0 1f",
+        ".control",
+    ]
+    high, low = corner.vdd * SLEW_HIGH, corner.vdd * SLEW_LOW
+    middle, trigger = corner.vdd * DELAY_SHARE, related_swing * DELAY_SHARE
+    first, second = ("fall", "rise") if output_sense == "negative" else ("rise", "fall")
+    source = f"v{related.lower()}"
+    for i, j, slew, load, scale in points:
+        start, ramp, hold = edge_times(slew, window(slew, load, scale))
+        width = ramp + hold
+        step = width / 20
+        period = 2 * width + 1.0
+        fall_at = start + width
+        stop = start + 2 * width
+        lines += [
+            f"echo {MARK} {i} {j}",
+            f"alter cl = {load * 1e-12:.6e}",
+            f"alter @{source}[pulse] = [ 0 {related_swing:g} {start}n {ramp:.6g}n {ramp:.6g}n {hold:.6g}n {period:.6g}n ]",
+            f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n",
+        ]
+        for edge, at, out_edge, in_edge in (("a", start, first, "rise"), ("b", fall_at, second, "fall")):
+            upper, lower = (high, low) if out_edge == "rise" else (low, high)
+            stop_edge = at + width
+            lines += [
+                f"meas tran delay_{edge} trig v({nodes[related]}) val={trigger:g} td={at:.6g}n {in_edge}=1 "
+                f"targ v({nodes[output]}) val={middle:g} td={at:.6g}n {out_edge}=1",
+                f"meas tran slew_{edge} trig v({nodes[output]}) val={lower:g} td={at:.6g}n {out_edge}=1 "
+                f"targ v({nodes[output]}) val={upper:g} td={at:.6g}n {out_edge}=1",
+                f"meas tran charge_{edge} integ i(vdd) from={at:.6g}n to={stop_edge:.6g}n",
+                f"meas tran static_{edge} avg i(vdd) from={stop_edge - hold / 10:.6g}n to={stop_edge:.6g}n",
+                f"meas tran input_{edge} integ i({source}) from={at:.6g}n to={stop_edge:.6g}n",
+            ]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+ARC_MEASURES = tuple(f"{name}_{edge}" for edge in "ab" for name in ("delay", "slew", "charge", "static", "input"))
+
+
+def settled(values, slew_ns, load_pf, scale):
+    """The output made its edge and the trailing tenth of the hold, where the standing current is
+    taken, inside each edge's window."""
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    hold = window(slew_ns, load_pf, scale)
+    for edge in "ab":
+        if any(f"{name}_{edge}" not in values for name in ("delay", "slew", "charge", "static", "input")):
+            return False
+        end = ramp / 2 + values[f"delay_{edge}"] * 1e9 + values[f"slew_{edge}"] * 1e9
+        if end > 0.9 * (ramp + hold):
+            return False
+    return True
+
+
+def span(slew_ns, load_pf, scale):
+    """Length of one edge's window in seconds."""
+    return (slew_ns / (SLEW_HIGH - SLEW_LOW) + window(slew_ns, load_pf, scale)) * 1e-9
+
+
+def leakage_deck(cell, netlist, pins, corner, inputs, states, swings):
+    """One operating point a state of the inputs; states is a list of dicts pin -> 0 or 1."""
+    nodes = {pin: pin.lower() for pin in pins}
+    nodes.update({"VDD": "vdd", "VSS": "vss"})
+    lines = header(f"{cell} leakage at {corner.name}", corner, netlist)
+    lines += [f"V{pin} {nodes[pin]} 0 0" for pin in inputs]
+    lines += [instance(cell, pins, nodes), ".control"]
+    for index, state in enumerate(states):
+        lines.append(f"echo {MARK} {index} 0")
+        lines += [f"alter v{pin.lower()} = {swings[pin] * state[pin]:g}" for pin in inputs]
+        lines += ["op", "let supply = -i(vdd)", "print supply", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, expected, count):
+    """{(i, j): {name: value}} from ngspice's output; every point must carry every expected value
+    unless it failed, in which case it is returned without the missing names."""
+    points, current = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(MARK):
+            words = line.split()
+            if len(words) != 3 or not all(word.isdigit() for word in words[1:]):
+                raise DeckError(f"garbled point marker {line!r}")
+            current = (int(words[1]), int(words[2]))
+            if current in points:
+                raise DeckError(f"point {current} appears twice")
+            points[current] = {}
+            continue
+        match = re.match(rf"^(\w+)\s*=\s*({NUMBER})(\s|$)", line)
+        if match and current is not None and match.group(1) in expected:
+            points[current][match.group(1)] = float(match.group(2))
+    if len(points) != count:
+        raise DeckError(f"ngspice reported {len(points)} of {count} points")
+    return points

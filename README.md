@@ -8,10 +8,13 @@ prefix `stl_`.
 
 | Cell | Pins | Function | State |
 |---|---|---|---|
-| stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | drawn, LEF |
-| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter | in design |
+| stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | every view |
+| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (59 sites) | every view |
 
-The cells still to come (latch, register bit, buffer, drives, tie and fill cells) and every other open item are
+stl_lsup_x1 is the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter for
+Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. It does not reach full swing from a 0.5 V input on
+a slow die at -40 C, and `cells/stl_lsup_x1/README.rst` gives its figures and a ratioed variant that does. The
+cells still to come (latch, register bit, buffer, drives, tie and fill cells) and every other open item are
 listed in `signoff/pending`.
 
 ## What you need
@@ -26,13 +29,14 @@ listed in `signoff/pending`.
 ## Building
 
 ```
-make          # every view: GDS, LEF and the site LEF
+make          # every view: GDS, LEF, site LEF, Liberty, Verilog and datasheets
 make test     # the project's tests, a rebuild from source, the row checks and signoff
 ```
 
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
-runs `signoff run signoff/stl_cells.toml` whole and prints the open items. It fails when the verdict is
-`SIGNOFF FAIL` or `SIGNOFF ERROR`.
+characterises every cell again into `build/rebuilt/`, runs `signoff run signoff/stl_cells.toml` whole and
+prints the open items. It fails when the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. signoff compares the
+rebuilt views with the committed ones.
 
 | View | Where | Made by |
 |---|---|---|
@@ -40,7 +44,23 @@ runs `signoff run signoff/stl_cells.toml` whole and prints the open items. It fa
 | PCell | `pcells/stilra/`, KLayout library "Stilra" | hand-written Python |
 | GDS | `build/gds/CELL.gds` (not committed) | `make gds` |
 | LEF | `cells/CELL/CELL.lef`, `lef/stl_site.lef` | `make lef`, `make site` |
+| Liberty | `lib/stl_CORNER.lib` | `make lib`, from ngspice runs on the extracted netlists |
+| Verilog | `cells/CELL/CELL.v` | `make verilog`, from `cells/stl_functions.toml` and the typical Liberty |
+| Datasheet | `doc/datasheets/CELL.rst` | `make datasheets` |
 
+The characteriser in `char/` simulates the netlist that `signoff extract signoff/stl_cells.toml CELL` writes
+to `build/extracted/CELL.spice`, at the three corners of the locked limits.
+
+| Corner | Process | VDD | Temperature | VIN |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C | 0.5 V |
+| slow_1p08V_125C | ss | 1.08 V | 125 C | 0.5 V |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C | 1.0 V |
+
+Delay is measured from 50 % of the input's own swing (VIN for a low-swing pin) to 50 % of VDD, and transition
+from 20 % to 80 %. A low-swing pin carries `input_signal_level : VIN`. Note that the slow corner is not the worst
+case for a low-swing input, because at ss and -40 C an sg13_lv_nmos with its gate at 0.5 V carries about 8.5 times
+less current than at 125 C. The Verilog models carry supply ports under `ifdef USE_POWER_PINS`.
 The GDS of a cell is its PCell placed with fixed parameters and flattened into one cell of the cell's name, with
 the pin labels in that cell. To use the PCells in KLayout, put `pcells` on the Python path and import `stilra`,
 then call `stilra.library()`, which registers the library "Stilra".
