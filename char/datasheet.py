@@ -57,7 +57,7 @@ def page(name, entry, libraries, lef_size, generator, run_note):
                         lines += [f"   * - {corner}", f"     - {SLEWS[i] * 1000:g} ps, {LOADS[j] * 1000:g} fF"]
                         lines += [f"     - {value:.0f} ps" for value in values]
         lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Pin capacitance",
-                  "     - Leakage, lowest", "     - Leakage, highest"]
+                  "     - Static power, lowest state", "     - Static power, highest state"]
         for corner, library in libraries:
             cell = library.one("cell", name)
             capacitances = ", ".join(f"{pin['name']} {float(cell.one('pin', pin['name']).attributes['capacitance']) * 1000:.2f} fF"

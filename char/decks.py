@@ -20,7 +20,7 @@ def header(title, corner, netlist):
     library, section, _ = kit_models(corner)
     return [
         f"* {title}",
-        f".option {spice_options()}",
+        f".option seed=1 {spice_options()}",
         f".lib {library} {section}",
         f".include {netlist}",
         f".temp {corner.temp:g}",

@@ -42,7 +42,9 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - high
      - The 0.5 V full-swing rows bind at ss at both -40 C and 125 C, and the datasheet says that the slow
        Liberty is not the worst case for low-swing pins.
-     - Study swing rows with ``at = {temp = [-40, 125]}``, not written yet (pending).
+     - ``signoff run`` spec rows ``lsup_swing_low_slow`` and ``lsup_swing_high_slow`` (bench
+       ``study/benches/lsup_swing.sp`` at the slow corner with ``at = {temp = [-40, 125]}``). The paper's form
+       misses the low row at -40 C, and the miss is pending. The datasheet carries the note.
    * - R5
      - Rows added only in the project's copy of the locked limits break the lock, and rows left out bind
        nothing.
@@ -109,9 +111,12 @@ exist yet carries the rule in its description and a row in ``signoff/pending``.
      - high
      - The sizing benches run ss and sf at 1.32 V and -40 C with VIN = 0.5 V for both forms of the shifter.
        The paper's form needs 0.522 V at ss and passes at sf with under 5 mV of margin, and the miss is
-       listed. The ratioed variant passes both. A binding row at these conditions needs the study's [[spec]]
-       rows, which come with the study.
-     - ``python3 study/sizing/run.py`` (rows ss_1p32V_m40C and sf_1p32V_m40C)
+       listed. The ratioed variant passes both. The project's configuration binds the ss case on the
+       extracted cell.
+     - ``python3 study/sizing/run.py`` (rows ss_1p32V_m40C and sf_1p32V_m40C), and ``signoff run`` spec rows
+       ``lsup_swing_low_slow_high_vdd`` and ``lsup_swing_high_slow_high_vdd`` on the extracted netlist at
+       ss, 1.32 V, -40 C. The sf corner is run at schematic level only, because signoff's corners are the
+       locked three.
    * - S2
      - The slow Liberty is hot, so no timing view shows the longer delay of a rising low-swing input at ss and
        -40 C, and a write pulse set from the slow view can be too short.

@@ -214,3 +214,13 @@ def test_datasheet_from_liberty(tmp_path):
     assert "1.0 nW" in text and "3.0 nW" in text
     assert "34 ps" in text
     assert "8.5 times less current" in text
+
+
+def test_leakage_against_hand_calculation(tmp_path):
+    """1.2 V across 1.2 Mohm is 1 uA, 1.2 uW, in every input state."""
+    pool = Pool(1, folder=tmp_path)
+    found = measure.leakage(pool, "stl_bleed", CASES / "stl_bleed.spice", ["A", "Y", "VDD", "VSS"], TYPICAL,
+                            ["A"], {"A": 1.2})
+    assert [state for state, _ in found] == [{"A": 0}, {"A": 1}]
+    for _, value in found:
+        assert value == pytest.approx(1.2e6, rel=1e-3)

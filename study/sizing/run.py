@@ -49,31 +49,95 @@ STEP_MAX = 50e-12
 BAND = 0.1
 TIMEOUT = 300
 WORKERS = 4
+NGSPICE = ["ngspice"]
+END_MARK = "sizing deck end"
+PINS = ["A", "Y", "VDD", "VSS"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+CDL_VALUE = re.compile(NUMBER + r"(?:t|g|meg|k|m|u|n|p|f|a)?", re.I)
+CDL_NAME = re.compile(r"[\w.#:\[\]<>!]+")
+
+
+class RunError(RuntimeError):
+    pass
 
 
 def corner(name):
     return next(entry for entry in CORNERS if entry[0] == name)
 
 
+# Check one CDL card and return it as ngspice text
+def cdl_card(card, where):
+    fields = card.split()
+    kind = fields[0][:1].upper()
+    names = [field for field in fields if "=" not in field]
+    params = [field for field in fields if "=" in field]
+    garbled = not all(CDL_NAME.fullmatch(name) for name in names)
+    for param in params:
+        key, _, value = param.partition("=")
+        garbled |= not CDL_NAME.fullmatch(key) or not CDL_VALUE.fullmatch(value)
+    if kind == "M":
+        # the kit's devices are subcircuits, so M cards become X cards
+        garbled |= len(names) != 6 or fields[:6] != names
+        card = "X" + card
+    elif kind in "RC":
+        garbled |= len(names) != 4 or fields[:4] != names or not CDL_VALUE.fullmatch(names[3])
+    elif kind == "X":
+        garbled |= len(names) < 3 or fields[:len(names)] != names
+    elif kind == "B":
+        garbled = len(fields) < 4 or fields[3][:2].upper() not in ("V=", "I=")
+    else:
+        garbled = True
+    if garbled:
+        raise RunError(f"garbled CDL card at {where}: {card}")
+    return card
+
+
 # Read a CDL subcircuit as name, pins and ngspice text
 def read_cdl(path):
-    lines, name, pins = [], None, []
-    for raw in Path(path).read_text().splitlines():
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"missing CDL: {path}")
+
+    # Join continuation lines first, keeping the first line number for messages.
+    cards = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
-        if line.upper().startswith(".SUBCKT"):
-            _, name, *pins = line.split()
-            lines.append(line)
-        elif name and line.upper().startswith(".ENDS"):
-            lines.append(line)
-            break
-        elif name and line[:1].upper() == "M":
-            # the kit's devices are subcircuits, so M cards become X cards
-            lines.append("X" + line)
-        elif name and line and not line.startswith("*"):
-            lines.append(line)
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise RunError(f"continuation without a card at {path}:{number}")
+            cards[-1][1] += " " + line[1:].strip()
+        else:
+            cards.append([number, line])
+
+    lines, name, pins = [], None, []
+    for number, card in cards:
+        where = f"{path}:{number}"
+        keyword = card.split()[0].upper()
+        if keyword == ".SUBCKT":
+            if name is not None:
+                raise RunError(f"second .SUBCKT before .ENDS at {where}")
+            _, name, *pins = card.split()
+            if not pins:
+                raise RunError(f".SUBCKT without pins at {where}")
+            lines.append(card)
+        elif name is None:
+            continue
+        elif keyword == ".ENDS":
+            lines.append(card)
+            return name, pins, "\n".join(lines) + "\n"
+        else:
+            lines.append(cdl_card(card, where))
     if name is None:
-        raise ValueError(f"no .SUBCKT in {path}")
-    return name, pins, "\n".join(lines) + "\n"
+        raise RunError(f"no .SUBCKT in {path}")
+    raise RunError(f"no .ENDS after .SUBCKT {name} in {path}")
+
+
+def check_pins(cell, pins):
+    if [pin.upper() for pin in pins] != PINS:
+        raise RunError(f"{cell} has pins {' '.join(pins)}, the benches need {' '.join(PINS)}")
 
 
 def input_wave(vin):
@@ -130,40 +194,100 @@ def transient_deck(title, cell, section, vdd, temp, vin, loads=LOADS, seed=None)
     return "\n".join(lines) + "\n"
 
 
+# Read the named results from ngspice output
+def parse(output, required, optional=()):
+    required, optional = set(required), set(optional)
+    values, failed, ended = {}, set(), False
+    for line in output.splitlines():
+        if line.strip() == END_MARK:
+            ended = True
+            continue
+        if re.match(r"\s*error\b", line, re.I):
+            match = re.match(r"Error: measure\s+(\w+)\s", line)
+            if not match or match.group(1).lower() not in optional:
+                raise RunError(f"ngspice error: {line.strip()}")
+            continue
+        match = re.match(r"\s*meas\s+\w+\s+(\w+)\s.*\bfailed!\s*$", line, re.I)
+        if match:
+            name = match.group(1).lower()
+            if name in required:
+                raise RunError(f"measurement {name} failed")
+            failed.add(name)
+            continue
+        match = re.match(r"\s*([a-z]\w*)\s*=(.*)$", line, re.I)
+        if not match or match.group(1).lower() not in required | optional:
+            continue
+        name, rest = match.group(1).lower(), match.group(2)
+        value = re.match(rf"\s*({NUMBER})(?:\s+(.*))?$", rest, re.I)
+        if not value or (value.group(2) and not re.fullmatch(r"(?:\w+=\s*\S+\s*)+", value.group(2))):
+            raise RunError(f"garbled ngspice line: {line.strip()}")
+        if name in values or name in failed:
+            raise RunError(f"{name} appears twice in ngspice output")
+        values[name] = float(value.group(1))
+
+    if not ended:
+        raise RunError("ngspice output ends before the end mark")
+    missing = sorted(required - values.keys())
+    if missing:
+        raise RunError(f"no value for {' '.join(missing)}")
+    unknown = sorted(optional - values.keys() - failed)
+    if unknown:
+        raise RunError(f"neither value nor failure for {' '.join(unknown)}")
+    return values
+
+
 # Run one ngspice process in its own folder
-def simulate(folder, deck, include=""):
+def simulate(folder, deck, include, required, optional=()):
     folder.mkdir(parents=True, exist_ok=True)
+    if not SPICEINIT.is_file():
+        raise RunError(f"missing kit file {SPICEINIT}")
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "dut.cir").write_text(include)
-    (folder / "deck.sp").write_text(deck)
+
+    # Print an end mark as the last command, so a cut-off log cannot pass for a complete one.
+    lines = deck.splitlines()
+    lines.insert(len(lines) - 1 - lines[::-1].index(".endc"), f"echo {END_MARK}")
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+
+    log = folder / "ngspice.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+        done = subprocess.run(NGSPICE + ["-b", "deck.sp"], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=TIMEOUT)
-        output = done.stdout + done.stderr
+    except FileNotFoundError:
+        raise RunError(f"cannot start {NGSPICE[0]}") from None
     except subprocess.TimeoutExpired:
-        output = "guard time-out\n"
-    (folder / "ngspice.log").write_text(output)
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\b", line, re.I)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+        log.write_text(f"guard time-out after {TIMEOUT} s\n")
+        raise RunError(f"ngspice timed out after {TIMEOUT} s, see {log}") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited with code {done.returncode}, see {log}")
+    try:
+        return parse(output, required, optional)
+    except RunError as error:
+        raise RunError(f"{error}, see {log}") from None
 
 
 # Add delays and the full-swing verdict
 def judge(values, vdd, loads=LOADS):
     works = True
     for load in loads:
-        low = [values.get(f"ylow{load}"), values.get(f"ylowq{load}")]
-        high = [values.get(f"yhigh{load}"), values.get(f"yhighq{load}")]
-        if None in low + high or max(low) >= BAND * vdd or min(high) <= (1 - BAND) * vdd:
-            works = False
+        names = [f"{level}{load}" for level in ("ylow", "ylowq", "yhigh", "yhighq")]
+        missing = [name for name in names if values.get(name) is None]
+        if missing:
+            raise RunError(f"no value for {' '.join(missing)}")
+        low, high = [values[name] for name in names[:2]], [values[name] for name in names[2:]]
+        settled = max(low) < BAND * vdd and min(high) > (1 - BAND) * vdd
+
+        # A 50 % crossing means nothing while the same output misses a rail, so its delays are dropped.
         edges = [values.get(f"tphl{load}"), values.get(f"tplh{load}")]
-        if None not in edges:
+        timed = None not in edges and all(0 < edge < HOLD for edge in edges)
+        if settled and timed:
             values[f"delay{load}"] = sum(edges) / 2
         else:
+            values.pop(f"tphl{load}", None)
+            values.pop(f"tplh{load}", None)
             works = False
     values["works"] = works
     return values
@@ -171,7 +295,8 @@ def judge(values, vdd, loads=LOADS):
 
 def transient(form, cdl, corner_name, vin, folder, seed=None):
     _, section, vdd, temp = corner(corner_name)
-    cell, _, include = read_cdl(cdl)
+    cell, pins, include = read_cdl(cdl)
+    check_pins(cell, pins)
     title = f"{form} {corner_name} VIN={vin:g} V"
 
     # Every instance draws its own devices, so a mismatch sample is one instance at the heavy load.
@@ -181,11 +306,9 @@ def transient(form, cdl, corner_name, vin, folder, seed=None):
         title += f" seed {seed}"
 
     deck = transient_deck(title, cell, section, vdd, temp, vin, loads, seed)
-    values = simulate(folder, deck, include)
-
-    # A missing level means the transient itself did not finish, which must not pass as a failed swing.
-    if any(f"{level}{load}" not in values for level in ("ylow", "yhigh") for load in loads):
-        raise RuntimeError(f"ngspice run failed, see {folder / 'ngspice.log'}")
+    levels = [f"{level}{load}" for level in ("ylow", "ylowq", "yhigh", "yhighq") for load in loads]
+    edges = [f"{edge}{load}" for edge in ("tphl", "tplh") for load in loads]
+    values = simulate(folder, deck, include, levels + ["ivin", "izero"], edges)
     return judge(values, vdd, loads)
 
 
@@ -204,13 +327,7 @@ def sweep(forms, pool):
 
 
 # Find the lowest working VIN, then check it 10 mV above and below
-def bisect(form, cdl, corner_name, low=0.20, high=1.00, resolution=0.005, steps=10, seed=None):
-    case = f"{form}_{corner_name}" if seed is None else f"{form}_{corner_name}_seed{seed}"
-
-    def works(vin, label):
-        folder = BUILD / "bisect" / case / label
-        return transient(form, cdl, corner_name, vin, folder, seed)["works"]
-
+def search(works, low=0.20, high=1.00, resolution=0.005, steps=10):
     if not works(high, "high"):
         return {"lowest": None, "note": f"fails at {high:.3f} V"}
     if works(low, "low"):
@@ -227,6 +344,16 @@ def bisect(form, cdl, corner_name, low=0.20, high=1.00, resolution=0.005, steps=
     below = works(high - 0.010, "below")
     note = "confirmed" if above and not below else "not monotonic near the edge"
     return {"lowest": high, "note": note}
+
+
+def bisect(form, cdl, corner_name, seed=None, **limits):
+    case = f"{form}_{corner_name}" if seed is None else f"{form}_{corner_name}_seed{seed}"
+
+    def works(vin, label):
+        folder = BUILD / "bisect" / case / label
+        return transient(form, cdl, corner_name, vin, folder, seed)["works"]
+
+    return search(works, **limits)
 
 
 # Run the mismatch samples, then search the lowest working VIN of the first few
@@ -259,6 +386,7 @@ def mismatch(forms, pool, samples):
 # Print the internal nodes of the 50 fF instance through the second input cycle
 def probe(form, cdl, corner_name, vin):
     cell, pins, include = read_cdl(cdl)
+    check_pins(cell, pins)
     nets = []
     for line in include.splitlines():
         if line.startswith("X"):
@@ -275,21 +403,27 @@ def probe(form, cdl, corner_name, vin):
             for step, delay in enumerate(after):
                 extra.append(f"meas tran {edge}{step}n{index} find v(xdut{LOADS[0]}.{net}) at={start + delay:.6g}")
     deck = deck.replace(".endc", "\n".join(extra) + "\n.endc")
-    values = simulate(BUILD / "probe" / f"{form}_{corner_name}_vin{vin:.2f}", deck, include)
+    names = [line.split()[2] for line in extra]
+    usual = [f"{name}{load}" for name in ("tphl", "tplh", "ylow", "ylowq", "yhigh", "yhighq") for load in LOADS]
+    values = simulate(BUILD / "probe" / f"{form}_{corner_name}_vin{vin:.2f}", deck, include, names,
+                      usual + ["ivin", "izero"])
     header = "  ".join(f"{delay * 1e9:5.1f}" for delay in after)
     print(f"{form} {corner_name} VIN={vin:.2f} V, node voltages (V) at ns after the input edge")
     print(f"{'node':8s} rising A: {header}    falling A: {header}")
     for index, net in enumerate(nets):
         row = []
         for edge in ("r", "f"):
-            row.append("  ".join(number(values.get(f"{edge}{step}n{index}"), 1, 3, 5) for step in range(len(after))))
+            row.append("  ".join(number(values[f"{edge}{step}n{index}"], 1, 3, 5) for step in range(len(after))))
         print(f"{net:8s}           {row[0]}               {row[1]}")
 
 
 # Hold the output at one rail and read the current it takes
 def drive_deck(cell, pins, vdd, level, force):
     order = {"A": "a", "Y": "out", "X": "out", "VDD": "vdd", "VSS": "0"}
-    nodes = " ".join(order[pin] for pin in pins)
+    unknown = [pin for pin in pins if pin.upper() not in order]
+    if unknown:
+        raise RunError(f"{cell} has pins the drive bench cannot connect: {' '.join(unknown)}")
+    nodes = " ".join(order[pin.upper()] for pin in pins)
     return "\n".join([
         f"* output current of {cell}",
         ".lib cornerMOSlv.lib mos_tt",
@@ -310,6 +444,13 @@ def drive_deck(cell, pins, vdd, level, force):
     ]) + "\n"
 
 
+# Read the pull-up and pull-down currents of one cell
+def output_current(cell, pins, vdd, high_in, low_in, include, folder):
+    up = simulate(folder / f"{cell}_up", drive_deck(cell, pins, vdd, high_in, 0.0), include, ["iout"])
+    down = simulate(folder / f"{cell}_down", drive_deck(cell, pins, vdd, low_in, vdd), include, ["iout"])
+    return up["iout"], down["iout"]
+
+
 def drive(forms, pool, vdd=1.20, vin=0.5):
     kit_pins = ["X", "A", "VDD", "VSS"]
     # cell, pins, input for a high output, input for a low output
@@ -321,17 +462,25 @@ def drive(forms, pool, vdd=1.20, vin=0.5):
 
     def one(case):
         name, order, high_in, low_in, text = case
-        up = simulate(BUILD / "drive" / f"{name}_up", drive_deck(name, order, vdd, high_in, 0.0), text)
-        down = simulate(BUILD / "drive" / f"{name}_down", drive_deck(name, order, vdd, low_in, vdd), text)
-        if "iout" not in up or "iout" not in down:
-            raise RuntimeError(f"ngspice run failed, see {BUILD / 'drive'}")
-        return name, (up["iout"], down["iout"])
+        return name, output_current(name, order, vdd, high_in, low_in, text, BUILD / "drive")
 
     return dict(pool.map(one, cases))
 
 
 def number(value, scale, digits=0, width=8):
     return f"{value * scale:{width}.{digits}f}" if value is not None else f"{'-':>{width}}"
+
+
+def sweep_row(name, vin, result):
+    return (f"{name:15s} {vin:5.2f}  {'yes' if result['works'] else 'no ':5s}"
+            f"{number(result['ylow50'], 1e3, 1)}{number(result['yhigh50'], 1e3, 1, 9)}"
+            f"{number(result.get('delay50'), 1e12, 0, 9)}{number(result.get('delay950'), 1e12, 0, 10)}"
+            f"{number(result.get('tphl950'), 1e12, 0, 9)}{number(result.get('tplh950'), 1e12, 0, 9)}"
+            f"{number(result['ivin'], -1e9, 1, 10)}{number(result['izero'], -1e9, 2, 10)}")
+
+
+def drive_row(name, up, down):
+    return f"{name:20s}{number(up, 1e6, 0, 10)}{number(down, -1e6, 0, 10)}"
 
 
 def mismatch_report(forms, found):
@@ -390,7 +539,8 @@ def report(forms, sweeps, bisections, drives, command, samples=None):
         f" {LOADS[1]} fF",
         f"full swing: Y below {BAND:.0%} of VDD and above {1 - BAND:.0%} of VDD at the end of each hold and"
         " a quarter hold earlier, at both loads",
-        "delay: mean of rise and fall, 50 % of VIN at A to 50 % of VDD at Y, second input cycle",
+        "delay: mean of rise and fall, 50 % of VIN at A to 50 % of VDD at Y, second input cycle,"
+        " given only where Y of that load swings fully",
         "static current: mean VDD current of the 50 fF instance over the last 2 ns of each hold",
         "",
     ]
@@ -402,13 +552,7 @@ def report(forms, sweeps, bisections, drives, command, samples=None):
         ]
         for name, *_ in CORNERS:
             for vin in SWINGS[name]:
-                result = sweeps[(form, name, vin)]
-                lines.append(
-                    f"{name:15s} {vin:5.2f}  {'yes' if result['works'] else 'no ':5s}"
-                    f"{number(result.get('ylow50'), 1e3, 1)}{number(result.get('yhigh50'), 1e3, 1, 9)}"
-                    f"{number(result.get('delay50'), 1e12, 0, 9)}{number(result.get('delay950'), 1e12, 0, 10)}"
-                    f"{number(result.get('tphl950'), 1e12, 0, 9)}{number(result.get('tplh950'), 1e12, 0, 9)}"
-                    f"{number(result.get('ivin'), -1e9, 1, 10)}{number(result.get('izero'), -1e9, 2, 10)}")
+                lines.append(sweep_row(name, vin, sweeps[(form, name, vin)]))
         lines.append("")
         lines.append("target (full swing at VIN = 0.5 V):")
         for name, vin in TARGETS:
@@ -423,13 +567,13 @@ def report(forms, sweeps, bisections, drives, command, samples=None):
     lines += ["output current at tt 1.20 V 25 C, output held at the opposite rail (uA)",
               "cell                   pull-up  pull-down"]
     for name, (up, down) in drives.items():
-        lines.append(f"{name:20s}{number(up, 1e6, 0, 10)}{number(down, -1e6, 0, 10)}")
+        lines.append(drive_row(name, up, down))
     if samples:
         lines += [""] + mismatch_report(forms, samples)
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic sizing benches for stl_lsup_x1")
     parser.add_argument("--cdl", action="append", default=[], metavar="FORM=PATH",
                         help="measure this CDL instead of, or beside, the project's forms")
@@ -440,11 +584,13 @@ def main():
     parser.add_argument("--output", type=Path, default=RESULTS, help="results file")
     parser.add_argument("--probe", nargs=3, metavar=("FORM", "CORNER", "VIN"),
                         help="print the internal node voltages of one case and stop")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     forms = dict(FORMS)
     for entry in args.cdl:
-        form, path = entry.split("=", 1)
+        form, separator, path = entry.partition("=")
+        if not separator or not form or not path:
+            parser.error(f"--cdl needs FORM=PATH, not {entry}")
         forms[form] = Path(path).resolve()
     if args.only:
         unknown = [form for form in args.only if form not in forms]
@@ -454,45 +600,60 @@ def main():
     for form, path in forms.items():
         if not path.is_file():
             sys.exit(f"missing CDL for {form}: {path}")
-    if shutil.which("ngspice") is None:
-        sys.exit("ngspice is not on PATH")
+    if shutil.which(NGSPICE[0]) is None:
+        sys.exit(f"{NGSPICE[0]} is not on PATH")
+    if not SPICEINIT.is_file():
+        sys.exit(f"missing kit file {SPICEINIT}")
 
-    if args.probe:
-        form, corner_name, vin = args.probe
-        probe(form, forms[form], corner_name, float(vin))
+    # Drop the queued cases at the first error rather than letting them run on.
+    command = " ".join(["study/sizing/run.py"] + (sys.argv[1:] if argv is None else argv))
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        text = run(args, forms, pool, command)
+    except RunError as error:
+        sys.exit(f"sizing run failed: {error}")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    if text is None:
         return
-
-    command = " ".join(["study/sizing/run.py"] + sys.argv[1:])
-    with ThreadPoolExecutor(WORKERS) as pool:
-        print(f"transients for {len(forms)} forms", flush=True)
-        sweeps = sweep(forms, pool)
-
-        bisections = {}
-        if not args.no_bisect:
-            print("lowest working VIN", flush=True)
-            jobs = [(form, name) for form in forms for name in BISECT_CORNERS]
-            found = pool.map(lambda job: bisect(job[0], forms[job[0]], job[1]), jobs)
-            for job, result in zip(jobs, found):
-                bisections[job] = result
-                lowest = f"{result['lowest']:.3f} V" if result["lowest"] is not None else "none"
-                print(f"  {job[0]:20s} {job[1]:14s} {lowest}  {result['note']}", flush=True)
-        else:
-            bisections = {(form, name): {"lowest": None, "note": "not run"} for form in forms
-                          for name in BISECT_CORNERS}
-
-        print("output current against the kit buffers", flush=True)
-        drives = drive(forms, pool)
-
-        samples = None
-        if args.mismatch > 0:
-            print(f"mismatch, {args.mismatch} samples", flush=True)
-            samples = mismatch(forms, pool, args.mismatch)
-
-    text = report(forms, sweeps, bisections, drives, command, samples)
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(text)
     print(text, end="")
     print(f"wrote {args.output}")
+
+
+def run(args, forms, pool, command):
+    if args.probe:
+        form, corner_name, vin = args.probe
+        if form not in forms:
+            raise RunError(f"unknown form: {form}")
+        probe(form, forms[form], corner_name, float(vin))
+        return None
+
+    print(f"transients for {len(forms)} forms", flush=True)
+    sweeps = sweep(forms, pool)
+
+    if args.no_bisect:
+        bisections = {(form, name): {"lowest": None, "note": "not run"} for form in forms for name in BISECT_CORNERS}
+    else:
+        print("lowest working VIN", flush=True)
+        bisections = {}
+        jobs = [(form, name) for form in forms for name in BISECT_CORNERS]
+        found = pool.map(lambda job: bisect(job[0], forms[job[0]], job[1]), jobs)
+        for job, result in zip(jobs, found):
+            bisections[job] = result
+            lowest = f"{result['lowest']:.3f} V" if result["lowest"] is not None else "none"
+            print(f"  {job[0]:20s} {job[1]:14s} {lowest}  {result['note']}", flush=True)
+
+    print("output current against the kit buffers", flush=True)
+    drives = drive(forms, pool)
+
+    samples = None
+    if args.mismatch > 0:
+        print(f"mismatch, {args.mismatch} samples", flush=True)
+        samples = mismatch(forms, pool, args.mismatch)
+
+    return report(forms, sweeps, bisections, drives, command, samples)
 
 
 if __name__ == "__main__":
