@@ -31,7 +31,7 @@ def page(name, entry, libraries, lef_size, generator, run_note):
         swing = "0 V to VIN" if pin.get("swing") == "low" else "0 V to VDD"
         lines += [f"   * - {pin['name']}", f"     - {pin['direction']}", f"     - {swing}",
                   f"     - {pin.get('function', '')}"]
-    lines += [f"   * - VDD, VSS", "     - supply", "     - ", "     - "]
+    lines += ["   * - VDD, VSS", "     - supply", "     - ", "     - "]
     lines += ["", "Size", "----", "",
               f"The cell is {width:.2f} um wide and {height:.2f} um high, {width / 0.48:.0f} sites of the "
               f"12-track row, with an area of {width * height:.2f} um2.", ""]

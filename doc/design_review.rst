@@ -27,9 +27,9 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - Without ``levels``, signoff drives A of ``stl_lsup_x1`` from 0 V to VDD and passes a shifter that
        fails at 0.5 V.
      - high
-     - The locked limits give A ``levels = {A = [0, "vin"]}``. The characteriser will read VIN from the same
-       corner parameter.
-     - ``signoff run`` logic and arcs at every corner, once ``stl_lsup_x1`` has its Liberty (pending).
+     - The locked limits give A ``levels = {A = [0, "vin"]}``. The characteriser reads VIN from the same
+       corner parameter of the locked limits.
+     - ``signoff run`` logic and arcs on ``stl_lsup_x1`` at all three corners, with A driven from 0 V to VIN.
    * - R3
      - The kit buffer does not switch at 0.4 V to 0.6 V, and its failed measure voids the shifter's figures in
        a shared deck.
@@ -81,8 +81,10 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - medium
      - Adaptive steps within a maximum, loops bounded by count, a guard time-out that fails the corner, and a
        guard around ``make test`` in ``.ci/run``.
-     - The guard in ``.ci/run`` is in place. The characteriser is not written yet (pending), and the CI run
-       time is recorded with each landing.
+     - ``char/`` lets ngspice choose its steps within a twentieth of each edge's window, retries an
+       unsettled point at most twice with a longer window, and fails the corner on a run past its 900 s
+       guard (``tests/test_char.py``). ``make test`` took 66 s on this machine's 8 cores in the last
+       ``.ci/run``, whose guard stops it at 55 minutes. The BL fault comes with ``stl_rfbit_x1`` (pending).
    * - R10
      - The row's cell mix gives about 27 % Activ and 12 % GatPoly against the kit's minima of 35 % and 15 %.
      - low

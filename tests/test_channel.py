@@ -42,20 +42,16 @@ def test_inverter_draws_clean():
     assert cell.check() == []
 
 
-@pytest.mark.parametrize("first,second", [("A", "Y"), ("Y", "A")])
-def test_nets_just_closer_than_metal1_space_fail(first, second):
-    """Two trunks 5 nm short of M1.b apart fail, in either order; at M1.b they pass."""
+@pytest.mark.parametrize("first,second", [("P", "Q"), ("Q", "P")])
+@pytest.mark.parametrize("short,faults", [(0, 0), (5, 1)])
+def test_nets_just_closer_than_metal1_space_fail(first, second, short, faults):
+    """Two nets at M1.b apart pass and 5 nm closer fail, whichever is drawn first."""
     paint, cell = inverter()
     space = paint.rule("M1.b")
-    for distance, faults in ((space, 0), (space - 5, 1)):
-        cell.nets.pop(("metal1", "X"), None)
-        cell.nets.pop(("metal1", "Z"), None)
-        cell.add("metal1", first + "x", db.Box(0, 100, 500, 300))
-        cell.add("metal1", second + "z", db.Box(500 + distance, 100, 1000, 300))
-        found = [fault for fault in cell.check() if first + "x" in fault and second + "z" in fault]
-        assert len(found) == faults
-        cell.nets.pop(("metal1", first + "x"))
-        cell.nets.pop(("metal1", second + "z"))
+    cell.add("metal1", first, db.Box(1200, 4000, 1400, 4200))
+    cell.add("metal1", second, db.Box(1400 + space - short, 4000, 1800, 4200))
+    found = [fault for fault in cell.check() if "P and Q" in fault]
+    assert len(found) == faults
 
 
 def test_touching_nets_fail():
@@ -105,3 +101,13 @@ def test_every_cell_fits_between_taps(tmp_path):
         width = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width() / 1000
         print(name, width, "um")
         stl_taps.check_cell_width(width)
+
+
+def test_same_net_gap_is_closed():
+    """Two pieces of one net 100 nm apart are joined, so no notch reaches the kit's deck."""
+    _, cell = inverter()
+    cell.add("metal1", "Y", db.Box(1200, 4000, 1400, 4200))
+    cell.add("metal1", "Y", db.Box(1500, 4000, 1700, 4200))
+    assert cell.check() == []
+    joined = cell.nets[("metal1", "Y")] & db.Region(db.Box(1400, 4000, 1500, 4200))
+    assert joined.area() == 100 * 200

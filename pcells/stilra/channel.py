@@ -5,8 +5,6 @@ import klayout.db as db
 
 from tech.stl_row import nm
 
-from .kit import Canvas
-
 ZONE_RAIL = {"nmos": "VSS", "pmos": "VDD"}
 SPACING = {"poly": "Gat.b", "metal1": "M1.b", "metal2": "Mn.b", "via1": "V1.b", "cont": "Cnt.b"}
 
@@ -216,7 +214,7 @@ class ChannelCell:
                 reach = self.via // 2 + end
                 self.add("metal2", net, db.Box(cluster[0] - width // 2, y - reach, cluster[-1] + width // 2, y + reach))
 
-    def via1(self, net, x, y, vertical=True):
+    def via1(self, net, x, y):
         half = self.via // 2
         self.add("via1", net, db.Box(x - half, y - half, x + half, y + half))
 

@@ -1,7 +1,4 @@
 # Drawing kit
-import math
-from dataclasses import dataclass, field
-
 import klayout.db as db
 
 from tech.stl_row import Row, nm
@@ -25,20 +22,6 @@ FLAVOURS = {
     "lv": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "thick_oxide": False},
     "hv": {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "thick_oxide": True},
 }
-
-
-@dataclass
-class Placed:
-    """Where a drawn transistor's terminals landed, in nm."""
-
-    device: object
-    activ: db.Box
-    gates: list
-    diffusions: list
-    nets: list = field(default_factory=list)
-
-    def columns(self, net):
-        return [x for x, name in zip(self.diffusions, self.nets) if name == net]
 
 
 class Canvas:
@@ -130,51 +113,3 @@ class Canvas:
         if horizontal:
             return db.Box(x - half - end, y - half - side, x + half + end, y + half + side)
         return db.Box(x - half - side, y - half - end, x + half + side, y + half + end)
-
-    # Transistor
-    def transistor(self, x, device, band, align="inner", length=None, nets=None):
-        """Draw device with its fingers left to right from x; returns Placed.
-
-        Diffusion columns alternate source and drain, starting with source.
-        """
-        length = nm(device.length) if length is None else length
-        finger = self.snap(device.width * 1000 / device.fingers)
-        if finger < self.rule("Act.a"):
-            raise ValueError(f"{device.name}: finger width {finger} nm under Act.a")
-        if finger > band.height:
-            raise ValueError(f"{device.name}: finger width {finger} nm above the band's {band.height} nm")
-        size, to_gate, enclosure = self.rule("Cnt.a"), self.rule("Cnt.f"), self.rule("Cnt.c")
-        end = enclosure + size + to_gate
-        inner = to_gate + size + to_gate
-        pitch = length + inner
-        width = 2 * end + device.fingers * length + (device.fingers - 1) * inner
-        if align == "inner":
-            bottom = band.top - finger if device.kind == "nmos" else band.bottom
-        elif align == "outer":
-            bottom = band.bottom if device.kind == "nmos" else band.top - finger
-        else:
-            bottom = align
-        top = bottom + finger
-        if bottom < band.bottom or top > band.top:
-            raise ValueError(f"{device.name}: Activ {bottom}..{top} leaves its band")
-        activ = self.box("activ", x, bottom, x + width, top)
-
-        gates, diffusions = [], []
-        column = x + enclosure + size // 2
-        for index in range(device.fingers + 1):
-            diffusions.append(column)
-            if index < device.fingers:
-                gate = x + end + index * pitch
-                gates.append((gate, gate + length))
-                column = gate + length + to_gate + size // 2
-        nets = nets or [device.source if index % 2 == 0 else device.drain for index in range(device.fingers + 1)]
-        return Placed(device, activ, gates, diffusions, nets)
-
-    def transistor_width(self, device, length=None):
-        length = nm(device.length) if length is None else length
-        size, to_gate, enclosure = self.rule("Cnt.a"), self.rule("Cnt.f"), self.rule("Cnt.c")
-        return 2 * (enclosure + size + to_gate) + device.fingers * length + (device.fingers - 1) * (2 * to_gate + size)
-
-
-def sites_for(width, row):
-    return int(math.ceil(width / row.site_width))
