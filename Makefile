@@ -67,6 +67,7 @@ rebuilt: $(GDS) $(NETLISTS)
 	$(PYTHON) -m stilra.lef $(CELLS) --gds build/gds --out $(REBUILT)/cells/{cell}
 	$(PYTHON) -m char lib --out $(REBUILT)/lib
 	$(PYTHON) -m char verilog --typical $(REBUILT)/lib/stl_typ_1p20V_25C.lib --out $(REBUILT)/cells/{cell}
+	$(PYTHON) -m char datasheets --libs lib --out $(REBUILT)/doc/datasheets
 
 signoff:
 	signoff run signoff/stl_cells.toml

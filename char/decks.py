@@ -103,7 +103,7 @@ def settled(values, slew_ns, load_pf, scale):
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
     hold = window(slew_ns, load_pf, scale)
     for edge in "ab":
-        if any(f"{name}_{edge}" not in values for name in ("delay", "slew", "charge", "static", "input")):
+        if any(name not in values for name in ARC_MEASURES if name.endswith(f"_{edge}")):
             return False
         end = ramp / 2 + values[f"delay_{edge}"] * 1e9 + values[f"slew_{edge}"] * 1e9
         if end > 0.9 * (ramp + hold):

@@ -108,6 +108,16 @@ def test_same_net_gap_is_closed():
     _, cell = inverter()
     cell.add("metal1", "Y", db.Box(1200, 4000, 1400, 4200))
     cell.add("metal1", "Y", db.Box(1500, 4000, 1700, 4200))
+    assert any("space or notch" in fault for fault in cell.check())
+    cell.close_gaps()
     assert cell.check() == []
     joined = cell.nets[("metal1", "Y")] & db.Region(db.Box(1400, 4000, 1500, 4200))
     assert joined.area() == 100 * 200
+
+
+def test_failed_drawing_stops_the_gds_writer(monkeypatch):
+    """KLayout swallows an error raised in a PCell, so the writer must stop on the recorded failure."""
+    from stilra import gds
+    monkeypatch.setattr(ChannelCell, "check", lambda self: ["metal1: planted fault"])
+    with pytest.raises(SystemExit, match="planted fault"):
+        gds.build("stl_lsup_x1")

@@ -6,6 +6,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+# KLayout catches an exception raised while a PCell is produced and goes on with the cell as far as it
+# was drawn, so each PCell records its failure here for the GDS writer to stop on.
+FAILURES = []
+
 import klayout.db as db  # noqa: E402
 
 from . import lsup, tap  # noqa: E402

@@ -318,7 +318,6 @@ class ChannelCell:
     def check(self):
         """Spacing between shapes of different nets, and space or notch over all of a layer, before the
         kit's deck sees them."""
-        self.close_gaps()
         faults = []
         layers = sorted({layer for layer, _ in self.nets})
         for layer in layers:

@@ -13,6 +13,7 @@ def build(name):
         raise SystemExit(f"no cell {name} in the Stilra library")
     stilra.library()
     _, params = stilra.CELLS[name]
+    stilra.FAILURES.clear()
 
     # Place the PCell and flatten it into one cell of its own name
     layout = db.Layout()
@@ -21,6 +22,8 @@ def build(name):
     variant = layout.create_cell(name, stilra.LIBRARY, params)
     if variant is None:
         raise SystemExit(f"PCell {name} was not produced")
+    if stilra.FAILURES:
+        raise SystemExit(f"PCell {name} failed: {'; '.join(stilra.FAILURES)}")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(-1, True)
     top.name = name

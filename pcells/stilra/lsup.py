@@ -1,7 +1,7 @@
 # stl_lsup family
 import klayout.db as db
 
-from . import ROOT
+from . import FAILURES, ROOT
 from .cdl import read
 from .channel import ChannelCell, LayoutError, Place, Route, pack
 from .kit import Canvas
@@ -48,8 +48,10 @@ def draw(canvas, circuit, drive=1):
     for route in routes(drive):
         resolve(cell, route)
         cell.route(route)
+    cell.close_gaps()
     faults = cell.check()
-    cell.commit()
+    if not faults:
+        cell.commit()
     return sites, faults
 
 
@@ -80,7 +82,11 @@ class Lsup(db.PCellDeclarationHelper):
     def produce_impl(self):
         name = f"stl_lsup_x{self.drive}"
         path = self.cdl or str(ROOT / "cells" / name / f"{name}.cdl")
-        circuit = read(path, name)
-        sites, faults = draw(Canvas(self.layout, self.cell), circuit, self.drive)
-        if faults:
-            raise LayoutError("; ".join(faults))
+        try:
+            circuit = read(path, name)
+            sites, faults = draw(Canvas(self.layout, self.cell), circuit, self.drive)
+            if faults:
+                raise LayoutError("; ".join(faults))
+        except Exception as error:
+            FAILURES.append(f"{name}: {error}")
+            raise

@@ -1,6 +1,8 @@
 # stl_tap
 import klayout.db as db
 
+from . import FAILURES
+
 from .kit import Canvas
 
 
@@ -14,7 +16,11 @@ class Tap(db.PCellDeclarationHelper):
         return f"stl_tap({self.sites})"
 
     def produce_impl(self):
-        draw(Canvas(self.layout, self.cell, flavour=self.flavour), self.sites)
+        try:
+            draw(Canvas(self.layout, self.cell, flavour=self.flavour), self.sites)
+        except Exception as error:
+            FAILURES.append(f"stl_tap: {error}")
+            raise
 
 
 def draw(canvas, sites=1):
