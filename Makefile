@@ -5,7 +5,7 @@ PYTHON := PYTHONPATH=$(CURDIR)/pcells:$(CURDIR) PDK_ROOT=$(PDK_ROOT) $(PYTHON_EX
 export PDK_ROOT
 
 CELLS := stl_tap stl_lsup_x1
-CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+CORNERS := typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
@@ -15,7 +15,7 @@ DRAWING := $(wildcard pcells/stilra/*.py) $(wildcard tech/*.py) cells/stl_functi
 CHAR := $(wildcard char/*.py) cells/stl_functions.toml signoff/stl_cells.limits.toml signoff/stl_cells.toml
 REBUILT := build/rebuilt
 
-.PHONY: all gds lef site extract lib verilog datasheets check pytest rebuilt signoff test clean
+.PHONY: all gds lef site extract lib verilog datasheets check static-check pytest rebuilt signoff test clean
 
 all: gds lef site lib verilog datasheets
 
@@ -58,6 +58,10 @@ datasheets: $(LIBS) $(LEF)
 check: $(GDS)
 	$(PYTHON) tech/stl_checks.py $(GDS)
 
+# Compare the static-current bench with a DC operating point of the extracted netlist
+static-check: build/extracted/stl_lsup_x1.spice
+	$(PYTHON) study/benches/static_check.py build/extracted/stl_lsup_x1.spice
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -74,7 +78,7 @@ signoff:
 
 test: pytest
 	rm -rf build
-	$(MAKE) gds check rebuilt
+	$(MAKE) gds check rebuilt static-check
 	@status=0; signoff run signoff/stl_cells.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . ; \
 	exit $$status

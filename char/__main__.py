@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+from tech import stl_taps
+
 from . import datasheet, libparse, liberty, measure, setup, verilog
 from .run import Pool, RunError
 
@@ -26,7 +28,7 @@ def lef_size(cell, root=setup.ROOT):
 def characterise(args):
     entries = setup.functions()
     cells = args.cells or list(entries)
-    corners = [corner for corner in setup.corners() if not args.corners or corner.name in args.corners]
+    corners = [corner for corner in setup.liberty_corners() if not args.corners or corner.name in args.corners]
     pool = Pool(args.jobs)
     started = time.time()
     print(f"characterising {', '.join(cells)} at {len(corners)} corners on {pool.workers} workers")
@@ -78,14 +80,17 @@ def write_verilog(args):
 
 def write_datasheets(args):
     entries = setup.functions()
-    libraries = [(corner.name, libparse.read(Path(args.libs) / f"stl_{corner.name}.lib")) for corner in setup.corners()]
+    chosen = setup.liberty_corners()
+    libraries = [(corner, libparse.read(Path(args.libs) / f"stl_{corner.name}.lib")) for corner in chosen]
+    others = [corner for corner in setup.corners() if corner not in chosen]
     note = "make lib writes from ngspice runs on the netlists that signoff extract gives"
     for cell in args.cells or entries:
         if entries[cell].get("kind") == "tap":
             continue
         target = Path(args.out) / f"{cell}.rst"
         target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(datasheet.page(cell, entries[cell], libraries, lef_size(cell), GENERATOR, note))
+        target.write_text(datasheet.page(cell, entries[cell], libraries, lef_size(cell), GENERATOR, note, others,
+                                         stl_taps.tap_distance()))
         print(f"wrote {target}")
     return 0
 

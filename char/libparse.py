@@ -15,6 +15,11 @@ class Group:
     names: list
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    complex: list = field(default_factory=list)
+
+    def every(self, name):
+        """Each value list of a complex attribute that may repeat, such as voltage_map."""
+        return [values for key, values in self.complex if key == name]
 
     def find(self, kind, name=None):
         return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
@@ -83,6 +88,7 @@ def parse(text):
                     current.groups.append(group(name))
                 else:
                     current.attributes[name] = names
+                    current.complex.append((name, names))
                     if position < len(stream) and stream[position] == ";":
                         position += 1
             else:

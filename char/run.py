@@ -20,7 +20,7 @@ class Pool:
     """One worker a core, each with its own run folder and one ngspice thread."""
 
     def __init__(self, workers=None, guard=GUARD_SECONDS, folder=BUILD):
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.guard = guard
         self.folder = Path(folder)
         self.local = threading.local()

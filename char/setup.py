@@ -55,6 +55,24 @@ def corners(path=LIMITS):
     return found
 
 
+def liberty_corners(limits=LIMITS, config=CONFIG):
+    """The locked corners that the project's sign-off file gives a Liberty file, in the locked order."""
+    named = set()
+    for entry in read_toml(config).get("corner", []):
+        if "name" not in entry:
+            raise SetupError(f"{config}: a corner has no name")
+        if entry.get("lib"):
+            named.add(entry["name"])
+    locked = corners(limits)
+    unknown = sorted(named - {corner_.name for corner_ in locked})
+    if unknown:
+        raise SetupError(f"{config} gives Liberty for corners that {limits} lacks: {', '.join(unknown)}")
+    found = [corner_ for corner_ in locked if corner_.name in named]
+    if not found:
+        raise SetupError(f"{config} gives no corner a Liberty file")
+    return found
+
+
 def corner(name, path=LIMITS):
     for entry in corners(path):
         if entry.name == name:

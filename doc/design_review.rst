@@ -29,7 +29,8 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - high
      - The locked limits give A ``levels = {A = [0, "vin"]}``. The characteriser reads VIN from the same
        corner parameter of the locked limits.
-     - ``signoff run`` logic and arcs on ``stl_lsup_x1`` at all three corners, with A driven from 0 V to VIN.
+     - ``signoff run`` logic on ``stl_lsup_x1`` at all six locked corners and arcs at the four Liberty
+       corners, with A driven from 0 V to VIN.
    * - R3
      - The kit buffer does not switch at 0.4 V to 0.6 V, and its failed measure voids the shifter's figures in
        a shared deck.
@@ -42,9 +43,9 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - high
      - The 0.5 V full-swing rows bind at ss at both -40 C and 125 C, and the datasheet says that the slow
        Liberty is not the worst case for low-swing pins.
-     - ``signoff run`` spec rows ``lsup_swing_low_slow`` and ``lsup_swing_high_slow`` (bench
-       ``study/benches/lsup_swing.sp`` at the slow corner with ``at = {temp = [-40, 125]}``). The paper's form
-       misses the low row at -40 C, and the miss is pending. The datasheet carries the note.
+     - ``signoff run`` locked rows ``lsup_x1_swing_low`` and ``lsup_x1_swing_high`` (bench
+       ``study/benches/lsup_swing.sp``) at every corner, slow_1p08V_125C and slow_1p08V_m40C among them, at
+       VIN 0.5 V and 1.0 V. The reduced shifter meets both. The datasheet carries the note.
    * - R5
      - Rows added only in the project's copy of the locked limits break the lock, and rows left out bind
        nothing.
@@ -83,8 +84,7 @@ not built yet says so, and the part is listed in ``signoff/pending``.
        guard around ``make test`` in ``.ci/run``.
      - ``char/`` lets ngspice choose its steps within a twentieth of each edge's window, retries an
        unsettled point at most twice with a longer window, and fails the corner on a run past its 900 s
-       guard (``tests/test_char.py``). ``make test`` took 66 s on this machine's 8 cores in the last
-       ``.ci/run``, whose guard stops it at 55 minutes. The BL fault comes with ``stl_rfbit_x1`` (pending).
+       guard (``tests/test_char.py``). The CI time of each landing is given under T1. The BL fault comes with ``stl_rfbit_x1`` (pending).
    * - R10
      - The row's cell mix gives about 27 % Activ and 12 % GatPoly against the kit's minima of 35 % and 15 %.
      - low
@@ -96,7 +96,8 @@ Second review
 -------------
 
 A second reading of the plan raised five cases. Each was run where a part exists, and the part that does not
-exist yet carries the rule in its description and a row in ``signoff/pending``.
+exist yet carries the rule in its description and a row in ``signoff/pending``. S1, S2 and S5 are now bound in
+the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -111,21 +112,19 @@ exist yet carries the rule in its description and a row in ``signoff/pending``.
      - The 0.5 V full-swing target binds only at 1.20 V and 1.08 V. At 1.32 V and -40 C a pull-up gated by the
        input sees 0.82 V of overdrive, and the slow-NMOS fast-PMOS corner is never run.
      - high
-     - The sizing benches run ss and sf at 1.32 V and -40 C with VIN = 0.5 V for both forms of the shifter.
-       The paper's form needs 0.522 V at ss and passes at sf with under 5 mV of margin, and the miss is
-       listed. The ratioed variant passes both. The project's configuration binds the ss case on the
-       extracted cell.
-     - ``python3 study/sizing/run.py`` (rows ss_1p32V_m40C and sf_1p32V_m40C), and ``signoff run`` spec rows
-       ``lsup_swing_low_slow_high_vdd`` and ``lsup_swing_high_slow_high_vdd`` on the extracted netlist at
-       ss, 1.32 V, -40 C. The sf corner is run at schematic level only, because signoff's corners are the
-       locked three.
+     - The locked limits hold slow_1p32V_m40C and sf_1p32V_m40C with VIN = 0.5 V, and the full-swing and
+       static-current rows bind there. The paper's form needed 0.522 V at ss, so the library's shifter is now
+       the reduced form, whose lowest working VIN on the extracted cell is 0.462 V at ss and 0.435 V at sf.
+     - ``signoff run`` locked rows ``lsup_x1_swing_low``, ``lsup_x1_swing_high`` and
+       ``lsup_x1_current_at_vin`` at both corners; ``python3 study/sizing/run.py --cdl
+       extracted=build/extracted/stl_lsup_x1.spice`` for the lowest working VIN.
    * - S2
      - The slow Liberty is hot, so no timing view shows the longer delay of a rising low-swing input at ss and
        -40 C, and a write pulse set from the slow view can be too short.
      - high
-     - A locked corner ss, 1.08 V, -40 C, VIN = 0.5 V is needed. The project cannot add a locked corner, so
-       the case stays open on the pending list for the specification's owner.
-     - none yet (pending)
+     - The locked limits hold slow_1p08V_m40C with VIN = 0.5 V, and ``lib/stl_slow_1p08V_m40C.lib`` is
+       written for it. Write timing uses this view.
+     - ``signoff run`` logic, liberty and arcs at slow_1p08V_m40C.
    * - S3
      - ``stl_lslat_x1`` takes D and EN at VIN but is simulated only at the three Liberty corners, so a latch
        that stalls at ss, -40 C and 0.5 V passes every row.
@@ -145,6 +144,61 @@ exist yet carries the rule in its description and a row in ``signoff/pending``.
      - The full-swing target is judged on nominal devices only, so a shifter with a few millivolts of margin
        passes while a mismatched instance fails.
      - medium
-     - The sizing benches run 30 fixed-seed mismatch samples at ss, -40 C, 1.08 V and 1.32 V with VIN = 0.5 V
-       for both forms. A gated [[spec]] row with ``samples = 30`` comes with the study.
-     - ``python3 study/sizing/run.py --mismatch 30``
+     - The locked limits hold both full-swing rows with ``samples = 30`` at slow_1p08V_m40C and
+       slow_1p32V_m40C. The bench prints the delay at 950 fF beside the swing, so the samples differ.
+     - ``signoff run`` locked rows ``lsup_x1_swing_low_mismatch`` and ``lsup_x1_swing_high_mismatch`` on the
+       extracted netlist, 30 samples at each corner.
+
+Third review
+------------
+
+The plan was reviewed again after the paper's form of the shifter missed the cold slow corner. The rows below
+are those that concern the shifter, its corners and the budgets. The drawing kit's findings come with the kit
+that uses the row's height.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - The budgets assumed more cores than CI may have, so the Liberty and the study could run past the
+       60-minute CI limit on 2 cores.
+     - high
+     - The Liberty has 49 points an arc at four corners, 196 points for the shifter. The study in CI and the
+       full sweeps come with the study.
+     - ``make lib`` wrote 196 points in 8 s on 8 cores. ``make test`` times with their core counts are
+       given in each closing note.
+   * - T2
+     - The static-current row passed only because the fast corner drives 1.0 V; a fast die at 1.32 V and
+       -40 C draws over 1 uA with A held at 0.5 V.
+     - medium
+     - The locked rows bind the current and the swing at VIN 0.5 V and 1.0 V at every corner. The reduced
+       shifter draws 913 nA there on the extracted netlist, under the 1 uA row.
+     - ``signoff run`` locked rows ``lsup_x1_current_at_vin`` and ``lsup_x1_current_at_zero`` (bench
+       ``study/benches/lsup_static.sp``), and ``make static-check``, which compares the bench with a DC
+       operating point (``tests/test_benches.py`` checks both against a hand calculation).
+   * - T3
+     - The energy over one settled cycle grew with the hold time, because the cell draws current with its
+       input at VIN.
+     - medium
+     - The characteriser takes the charge in each edge's window less the settled current over that window.
+       The static current is given on its own in the Liberty and the datasheet.
+     - ``tests/test_char.py`` (energy by hand, with 1 uA standing current subtracted). The study's energy
+       against C V2 and the cell's own charge comes with the study (pending).
+   * - T4
+     - The first kit signs off a layout that the next kit replaces.
+     - medium
+     - Kept. The reduced shifter is drawn with the channel kit in a channel of four tracks, and every locked
+       row runs again on each landing, so the redrawn cell is held to the same rows.
+     - ``signoff run`` whole in ``make test`` on every landing.
+   * - T5
+     - The first sizing's output stage matched sg13g2_buf_4 while the tables compared it with sg13g2_buf_2.
+     - low
+     - MP31 and MN31 have the widths of sg13g2_buf_2's output stage. At tt the cell gives 476 uA pull-up and
+       580 uA pull-down against 473 uA and 580 uA for sg13g2_buf_2.
+     - ``python3 study/sizing/run.py``, table of output currents (``study/sizing/results.txt``).

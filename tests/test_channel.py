@@ -61,14 +61,19 @@ def test_touching_nets_fail():
     assert any("A and Y" in fault for fault in cell.check())
 
 
-def test_finger_past_zone_fails():
+@pytest.mark.parametrize("finger,fits", [(1355, True), (1360, False)])
+def test_finger_just_past_zone_fails(finger, fits):
+    """The shifter's channel leaves 1.355 um of NMOS zone; a finger 5 nm taller fails."""
     paint = canvas()
     paint.frame(4)
-    cell = ChannelCell(paint, circuit(), 4, lsup.CHANNEL)
-    limit = cell.zone_limit("nmos") - paint.row.nmos.bottom
-    assert limit == 935
-    with pytest.raises(LayoutError, match="past the channel"):
+    wide = cdl.parse(INVERTER.replace("w=0.95u", f"w={finger / 1000:.3f}u"))["stl_testinv"]
+    cell = ChannelCell(paint, wide, 4, lsup.CHANNEL)
+    assert cell.zone_limit("nmos") - paint.row.nmos.bottom == 1355
+    if fits:
         cell.place(Place("MN1", paint.row.edge_margin))
+    else:
+        with pytest.raises(LayoutError, match="past the channel"):
+            cell.place(Place("MN1", paint.row.edge_margin))
 
 
 def test_device_outside_cell_fails():

@@ -24,8 +24,38 @@ def values(delay=1e-9, slew=2e-10, charge=-1e-13, static=-1e-6, charge_in=-1e-14
 def test_corners_from_locked_limits():
     found = {corner.name: corner for corner in setup.corners()}
     print("corners", sorted(found))
+    assert len(found) == 6
     assert found["typ_1p20V_25C"].vin == 0.5 and found["fast_1p32V_m40C"].vin == 1.0
-    assert found["slow_1p08V_125C"].process == "ss"
+    assert found["slow_1p08V_125C"].process == "ss" and found["sf_1p32V_m40C"].process == "sf"
+    assert found["slow_1p08V_m40C"].temp == -40 and found["slow_1p32V_m40C"].vdd == 1.32
+
+
+def test_liberty_corners_are_those_with_a_lib():
+    names = [corner.name for corner in setup.liberty_corners()]
+    assert names == ["typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_m40C", "fast_1p32V_m40C"]
+
+
+def write_config(tmp_path, corners):
+    path = tmp_path / "config.toml"
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\nlib = {libs!r}\n' .replace("'", '"')
+                            for name, libs in corners))
+    return path
+
+
+@pytest.mark.parametrize("corners,message", [
+    ([("typ_1p20V_25C", ["a.lib"]), ("nokit_corner", ["b.lib"])], "lacks: nokit_corner"),
+    ([("typ_1p20V_25C", [])], "no corner a Liberty"),
+    ([], "no corner a Liberty"),
+])
+def test_liberty_corner_errors(tmp_path, corners, message):
+    with pytest.raises(setup.SetupError, match=message):
+        setup.liberty_corners(config=write_config(tmp_path, corners))
+
+
+def test_liberty_corners_keep_the_locked_order(tmp_path):
+    config = write_config(tmp_path, [("fast_1p32V_m40C", ["f.lib"]), ("typ_1p20V_25C", ["t.lib"])])
+    assert [corner.name for corner in setup.liberty_corners(config=config)] == ["typ_1p20V_25C",
+                                                                                 "fast_1p32V_m40C"]
 
 
 def test_corner_without_vin_fails(tmp_path):
@@ -170,7 +200,8 @@ def test_liberty_round_trip_and_verilog(tmp_path):
     cell = library.one("cell", "stl_lsup_x1")
     assert cell.attributes["cell_leakage_power"] == "20"
     assert cell.one("pin", "A").attributes["input_signal_level"] == "VIN"
-    assert library.attributes["voltage_map"] == ["VIN", "0.5"] or "VIN" in text
+    assert {name: float(value) for name, value in library.every("voltage_map")} == {"VDD": 1.2, "VSS": 0.0,
+                                                                                     "VIN": 0.5}
     timing = cell.one("pin", "Y").one("timing")
     assert libparse.matrix(timing.one("cell_fall")) == grid
     model = verilog.module("stl_lsup_x1", entry, library, "a test")
@@ -208,12 +239,35 @@ def test_datasheet_from_liberty(tmp_path):
     entry = setup.functions()["stl_lsup_x1"]
     library = libparse.parse(liberty.library_text(TYPICAL, [result], {"stl_lsup_x1": entry},
                                                   {"stl_lsup_x1": 142.7328}, "a test"))
-    text = datasheet.page("stl_lsup_x1", entry, [("typ_1p20V_25C", library)], (28.32, 5.04), "a test", "a run")
-    assert "59 sites" in text and "142.73 um2" in text
+    cold = setup.Corner("slow_1p32V_m40C", "ss", 1.32, -40.0, 0.5)
+    text = datasheet.page("stl_lsup_x1", entry, [(TYPICAL, library)], (28.32, 5.04), "a test", "a run", [cold],
+                          17.28)
+    print(text)
+    assert "59 sites" in text and "142.73 um2" in text and "tap distance of 17.28 um" in text
     assert "25 fF" in text.replace("25.00 fF", "25 fF")
-    assert "1.0 nW" in text and "3.0 nW" in text
     assert "34 ps" in text
     assert "8.5 times less current" in text
+    assert "max_transition A 2000 ps and max_capacitance Y 950 fF" in text
+    assert "The corner slow_1p32V_m40C (ss, 1.32 V, -40 C) has no Liberty file" in text
+
+    # 3000 pW with A high and 1000 pW with A low, at 1.2 V
+    rows = text.split("Static current, A at VIN")[1]
+    assert "2.5 nA" in rows and "0.833 nA" in rows
+    assert rows.index("2.5 nA") < rows.index("0.833 nA")
+
+    # Rise plus fall energy at 250 ps and 40 fF: 2 x 0.034 pJ
+    assert "68.0 fJ from A" in text
+
+
+def test_datasheet_state_current_in_both_orders():
+    library = libparse.parse(
+        "library (x) { cell (c) { leakage_power () { when : \"!A\"; value : 6000; }"
+        " leakage_power () { when : \"A\"; value : 1200; } } }")
+    cell = library.one("cell", "c")
+    assert datasheet.state_current(cell, TYPICAL, "A", 1) == pytest.approx(1.0)
+    assert datasheet.state_current(cell, TYPICAL, "A", 0) == pytest.approx(5.0)
+    with pytest.raises(libparse.LibertyError, match="no leakage state"):
+        datasheet.state_current(cell, TYPICAL, "B", 1)
 
 
 def test_leakage_against_hand_calculation(tmp_path):

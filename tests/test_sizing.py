@@ -276,3 +276,30 @@ def test_command_fails_loudly(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="missing CDL"):
         run.main(["--cdl", f"stand_in={tmp_path / 'none.cdl'}", "--only", "stand_in", "--output", str(output)])
     assert not output.exists()
+
+
+# Extracted netlists
+def test_extracted_netlist_goes_in_as_it_is(tmp_path):
+    path = tmp_path / "stl_cut.spice"
+    path.write_text(".subckt stl_cut A Y VDD VSS\nCw0 1 21 1.0332e-16\n.ends\n")
+    cell, pins, text = run.read_form(path)
+    assert (cell, pins) == ("stl_cut", ["A", "Y", "VDD", "VSS"])
+    assert "1.0332e-16" in text
+
+
+@pytest.mark.parametrize("text,message", [
+    (".subckt a A Y VDD VSS\n.ends\n.subckt b A Y VDD VSS\n.ends\n", "exactly one"),
+    ("Cw0 1 21 1f\n", "exactly one"),
+    (".subckt a A Y VDD VSS\nCw0 1 21 1f\n", "no .ends"),
+    (".subckt a\n.ends\n", "exactly one"),
+])
+def test_garbled_extracted_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "stl_bad.spice"
+    path.write_text(text)
+    with pytest.raises(run.RunError, match=message):
+        run.read_form(path)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(run.RunError, match="missing netlist"):
+        run.read_form(tmp_path / "stl_none.spice")

@@ -21,7 +21,7 @@ module stl_lsup_x1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (3.257, 3.575);
+    (A => Y) = (1.861, 0.612);
   endspecify
 endmodule
 `endcelldefine

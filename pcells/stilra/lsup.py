@@ -6,45 +6,38 @@ from .cdl import read
 from .channel import ChannelCell, LayoutError, Place, Route, pack
 from .kit import Canvas
 
-NMOS_ORDER = ["MND1", "MND0", "MN2", "MN1", "MN0", "MN3", "MN21", "MND01", "MND11", "MN31"]
-PMOS_ORDER = ["MP1", "MP2", "MP0", "MP3", "MP21", "MP31"]
-FLIPPED = {"MN0", "MP0", "MP3", "MP21", "MP1"}
+NMOS_ORDER = ["MN1", "MN0", "MN21", "MN31"]
+PMOS_ORDER = ["MP2", "MP1", "MP21", "MP31"]
 
-# PMOS placed over the NMOS they work with
-PMOS_OVER = {"MP1": "MN1", "MP0": "MN0", "MP3": "MN21", "MP31": "MN31"}
+# NMOS placed under the PMOS they work with
+NMOS_UNDER = {"MN21": "MP21", "MN31": "MP31"}
 
-CHANNEL = (4, 8)
+CHANNEL = (5, 8)
 
 
 def routes(drive):
     return [
-        Route("bias2", 4, [("MND1", "d"), ("MND1", "g"), ("MND0", "s"), ("MN2", "g")]),
-        Route("bias21", 4, [("MN21", "g"), ("MND01", "s"), ("MND11", "d"), ("MND11", "g")]),
-        Route("1", 5, [("MN2", "s"), ("MN1", "d"), ("MP1", "d")]),
-        Route("VDD", 5, [("MN0", "d"), ("MN0", "g")], feed=[("MN0", "d")]),
-        Route("VDD", 5, [("MND01", "d"), ("MND01", "g")], feed=[("MND01", "d")]),
-        Route("Y", 5, [("MN31", "d"), ("MP31", "d")], pin=True),
-        Route("VDD", 6, [("MND0", "d"), ("MND0", "g")], feed=[("MND0", "d")]),
-        Route("A", 6, [("MN1", "g"), ("MP1", "g"), ("MP2", "g")], pin=True),
-        Route("21", 6, [("MN21", "d"), ("MP21", "d"), ("MP31", "g"), ("MN31", "g")]),
-        Route("2", 7, [("MN2", "d"), ("MP2", "d"), ("MP3", "g"), ("MN3", "g"), ("MP21", "g")]),
-        Route("5", 8, [("MN0", "s"), ("MP0", "d"), ("MP2", "s")]),
-        Route("11", 8, [("MN3", "d"), ("MN21", "s"), ("MP3", "d"), ("MP0", "g")], stubs={"MP0": 3500}),
+        Route("5", 5, [("MN0", "s"), ("MP2", "s")]),
+        Route("21", 5, [("MN21", "d"), ("MP21", "d"), ("MP31", "g"), ("MN31", "g")]),
+        Route("VDD", 6, [("MN0", "d"), ("MN0", "g")], feed=[("MN0", "d")]),
+        Route("Y", 6, [("MN31", "d"), ("MP31", "d")], pin=True),
+        Route("A", 7, [("MN1", "g"), ("MP1", "g"), ("MP2", "g")], pin=True),
+        Route("1", 8, [("MN1", "d"), ("MP1", "d"), ("MP2", "d"), ("MP21", "g"), ("MN21", "g")]),
     ]
 
 
 def draw(canvas, circuit, drive=1):
     row = canvas.row
     start = row.edge_margin
-    nmos, right = pack(canvas, circuit, NMOS_ORDER, start)
-    anchors = {name: nmos[over] for name, over in PMOS_OVER.items()}
-    pmos, right_p = pack(canvas, circuit, PMOS_ORDER, start, anchors)
+    pmos, right_p = pack(canvas, circuit, PMOS_ORDER, start)
+    anchors = {name: pmos[over] for name, over in NMOS_UNDER.items()}
+    nmos, right = pack(canvas, circuit, NMOS_ORDER, start, anchors)
     sites = -(-(max(right, right_p) + row.edge_margin) // row.site_width)
     canvas.frame(sites)
 
     cell = ChannelCell(canvas, circuit, sites, CHANNEL)
     for name, x in list(nmos.items()) + list(pmos.items()):
-        cell.place(Place(name, x, flip=name in FLIPPED))
+        cell.place(Place(name, x))
     for route in routes(drive):
         resolve(cell, route)
         cell.route(route)

@@ -20,7 +20,7 @@ STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.
 
 FORMS = {
     "stl_lsup_x1": ROOT / "cells" / "stl_lsup_x1" / "stl_lsup_x1.cdl",
-    "stl_lsup_x1_ratioed": ROOT / "cells" / "stl_lsup_x1" / "variants" / "stl_lsup_x1_ratioed.cdl",
+    "stl_lsup_paper": ROOT / "study" / "reference" / "stl_lsup_paper.cdl",
 }
 
 # name, model section, VDD, temperature
@@ -35,7 +35,7 @@ CORNERS = [
 SWINGS = {name: (0.5, 0.4) for name, *_ in CORNERS}
 SWINGS["ff_1p32V_m40C"] = (1.0, 0.5, 0.4)
 TARGETS = [("tt_1p20V_25C", 0.5), ("ss_1p08V_125C", 0.5), ("ss_1p08V_m40C", 0.5)]
-BISECT_CORNERS = ["tt_1p20V_25C", "ss_1p08V_m40C", "ss_1p32V_m40C", "sf_1p32V_m40C"]
+BISECT_CORNERS = [name for name, *_ in CORNERS]
 MISMATCH_CORNERS = ["ss_1p08V_m40C", "ss_1p32V_m40C"]
 MISMATCH_VIN = 0.5
 MISMATCH_LOAD = 950
@@ -133,6 +133,25 @@ def read_cdl(path):
     if name is None:
         raise RunError(f"no .SUBCKT in {path}")
     raise RunError(f"no .ENDS after .SUBCKT {name} in {path}")
+
+
+# Read an extracted netlist as name, pins and its own text
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"missing netlist: {path}")
+    text = path.read_text()
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or len(heads[0]) < 3:
+        raise RunError(f"{path} must hold exactly one .subckt with pins")
+    if not re.search(r"^\.ends\b", text, re.I | re.M):
+        raise RunError(f"no .ends in {path}")
+    return heads[0][1], heads[0][2:], text
+
+
+# Extracted netlists (.spice) go in as they are, schematics through the CDL checks
+def read_form(path):
+    return read_netlist(path) if Path(path).suffix == ".spice" else read_cdl(path)
 
 
 def check_pins(cell, pins):
@@ -295,7 +314,7 @@ def judge(values, vdd, loads=LOADS):
 
 def transient(form, cdl, corner_name, vin, folder, seed=None):
     _, section, vdd, temp = corner(corner_name)
-    cell, pins, include = read_cdl(cdl)
+    cell, pins, include = read_form(cdl)
     check_pins(cell, pins)
     title = f"{form} {corner_name} VIN={vin:g} V"
 
@@ -385,7 +404,7 @@ def mismatch(forms, pool, samples):
 
 # Print the internal nodes of the 50 fF instance through the second input cycle
 def probe(form, cdl, corner_name, vin):
-    cell, pins, include = read_cdl(cdl)
+    cell, pins, include = read_form(cdl)
     check_pins(cell, pins)
     nets = []
     for line in include.splitlines():
@@ -453,16 +472,16 @@ def output_current(cell, pins, vdd, high_in, low_in, include, folder):
 
 def drive(forms, pool, vdd=1.20, vin=0.5):
     kit_pins = ["X", "A", "VDD", "VSS"]
-    # cell, pins, input for a high output, input for a low output
+    # form, cell, pins, input for a high output, input for a low output
     cases = []
-    for cdl in forms.values():
-        cell, pins, include = read_cdl(cdl)
-        cases.append((cell, pins, 0.0, vin, include))
-    cases += [(name, kit_pins, vdd, 0.0, "") for name in ("sg13g2_buf_1", "sg13g2_buf_2")]
+    for form, cdl in forms.items():
+        cell, pins, include = read_form(cdl)
+        cases.append((form, cell, pins, 0.0, vin, include))
+    cases += [(name, name, kit_pins, vdd, 0.0, "") for name in ("sg13g2_buf_1", "sg13g2_buf_2")]
 
     def one(case):
-        name, order, high_in, low_in, text = case
-        return name, output_current(name, order, vdd, high_in, low_in, text, BUILD / "drive")
+        form, name, order, high_in, low_in, text = case
+        return form, output_current(name, order, vdd, high_in, low_in, text, BUILD / "drive" / form)
 
     return dict(pool.map(one, cases))
 
@@ -533,7 +552,7 @@ def mismatch_report(forms, found):
 
 def report(forms, sweeps, bisections, drives, command, samples=None):
     lines = [
-        "stl_lsup_x1 schematic sizing results",
+        "stl_lsup_x1 sizing results, on the schematic unless a form names an extracted netlist",
         f"made by: {command}",
         f"input 0 V to VIN, {EDGE * 1e12:.0f} ps edges, each level held {HOLD * 1e9:.0f} ns, loads {LOADS[0]} fF and"
         f" {LOADS[1]} fF",
@@ -576,7 +595,7 @@ def report(forms, sweeps, bisections, drives, command, samples=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic sizing benches for stl_lsup_x1")
     parser.add_argument("--cdl", action="append", default=[], metavar="FORM=PATH",
-                        help="measure this CDL instead of, or beside, the project's forms")
+                        help="measure this CDL, or an extracted .spice netlist, beside the project's forms")
     parser.add_argument("--only", action="append", default=[], metavar="FORM", help="measure only these forms")
     parser.add_argument("--no-bisect", action="store_true", help="skip the lowest-swing search")
     parser.add_argument("--mismatch", type=int, default=0, metavar="SAMPLES",

@@ -9,13 +9,15 @@ prefix `stl_`.
 | Cell | Pins | Function | State |
 |---|---|---|---|
 | stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | every view |
-| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (59 sites) | every view |
+| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (20 sites) | every view |
 
-stl_lsup_x1 is the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter for
-Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. It does not reach full swing from a 0.5 V input on
-a slow die at -40 C, and `cells/stl_lsup_x1/README.rst` gives its figures and a ratioed variant that does. The
-cells still to come (latch, register bit, buffer, drives, tie and fill cells) and every other open item are
-listed in `signoff/pending`.
+stl_lsup_x1 is the reduced form of the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter
+for Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. On the extracted cell it reaches full swing from
+a 0.5 V input at all six corners, draws at most 913 nA with A held at 0.5 V and at most 1.6 nA with A at 0, in
+the rows of `signoff run signoff/stl_cells.toml`. `cells/stl_lsup_x1/README.rst` gives its figures and the runs
+behind them, and `study/reference/` keeps the paper's full form at schematic level. The cells still to come
+(latch, register bit, buffer, drives, tie and fill cells) and every other open item are listed in
+`signoff/pending`.
 
 ## What you need
 
@@ -34,7 +36,8 @@ make test     # the project's tests, a rebuild from source, the row checks and s
 ```
 
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
-characterises every cell again into `build/rebuilt/`, runs `signoff run signoff/stl_cells.toml` whole and
+characterises every cell again into `build/rebuilt/`, compares the static-current bench with a DC operating
+point (`make static-check`), runs `signoff run signoff/stl_cells.toml` whole and
 prints the open items. It fails when the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. signoff compares the
 rebuilt views with the committed ones.
 
@@ -49,18 +52,22 @@ rebuilt views with the committed ones.
 | Datasheet | `doc/datasheets/CELL.rst` | `make datasheets` |
 
 The characteriser in `char/` simulates the netlist that `signoff extract signoff/stl_cells.toml CELL` writes
-to `build/extracted/CELL.spice`, at the three corners of the locked limits.
+to `build/extracted/CELL.spice`. The corners are those of the locked limits, and the characteriser writes
+Liberty for each corner that `signoff/stl_cells.toml` gives a `lib`. The other two are run by signoff's logic
+check and the cell's rows only.
 
-| Corner | Process | VDD | Temperature | VIN |
-|---|---|---|---|---|
-| typ_1p20V_25C | tt | 1.20 V | 25 C | 0.5 V |
-| slow_1p08V_125C | ss | 1.08 V | 125 C | 0.5 V |
-| fast_1p32V_m40C | ff | 1.32 V | -40 C | 1.0 V |
+| Corner | Process | VDD | Temperature | VIN | Liberty |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C | 0.5 V | yes |
+| slow_1p08V_125C | ss | 1.08 V | 125 C | 0.5 V | yes |
+| slow_1p08V_m40C | ss | 1.08 V | -40 C | 0.5 V | yes |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C | 1.0 V | yes |
+| slow_1p32V_m40C | ss | 1.32 V | -40 C | 0.5 V | no |
+| sf_1p32V_m40C | sf | 1.32 V | -40 C | 0.5 V | no |
 
 Delay is measured from 50 % of the input's own swing (VIN for a low-swing pin) to 50 % of VDD, and transition
-from 20 % to 80 %. A low-swing pin carries `input_signal_level : VIN`. Note that the slow corner is not the worst
-case for a low-swing input, because at ss and -40 C an sg13_lv_nmos with its gate at 0.5 V carries about 8.5 times
-less current than at 125 C. The Verilog models carry supply ports under `ifdef USE_POWER_PINS`.
+from 20 % to 80 %. A low-swing pin carries `input_signal_level : VIN`. Write timing uses slow_1p08V_m40C, because at ss and -40 C
+an sg13_lv_nmos with its gate at 0.5 V carries about 8.5 times less current than at 125 C. The Verilog models carry supply ports under `ifdef USE_POWER_PINS`.
 The GDS of a cell is its PCell placed with fixed parameters and flattened into one cell of the cell's name, with
 the pin labels in that cell. To use the PCells in KLayout, put `pcells` on the Python path and import `stilra`,
 then call `stilra.library()`, which registers the library "Stilra".
