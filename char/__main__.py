@@ -95,13 +95,23 @@ def write_datasheets(args):
     return 0
 
 
+def workers(text):
+    try:
+        number = int(text)
+    except ValueError:
+        number = 0
+    if number < 1:
+        raise argparse.ArgumentTypeError(f"needs a whole number of at least 1, not {text!r}")
+    return number
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="char", description="Stilra characteriser")
     commands = parser.add_subparsers(dest="command", required=True)
     lib = commands.add_parser("lib", help="characterise and write lib/stl_CORNER.lib")
     lib.add_argument("--cells", nargs="*")
     lib.add_argument("--corners", nargs="*")
-    lib.add_argument("--jobs", type=int)
+    lib.add_argument("--jobs", type=workers)
     lib.add_argument("--netlists", default=str(setup.ROOT / "build" / "extracted"))
     lib.add_argument("--out", default=str(setup.ROOT / "lib"))
     model = commands.add_parser("verilog", help="write cells/CELL/CELL.v")

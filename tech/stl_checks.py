@@ -12,6 +12,7 @@ else:
     from .stl_row import Row
 
 SUPPLIES = ("VDD", "VSS")
+TAPS = ("stl_tap",)
 
 
 class CheckError(Exception):
@@ -53,11 +54,15 @@ def cell_width(layout, cell, row):
     return boundary.width()
 
 
-def expected_wells(row, width):
+def expected_wells(row, width, tap=False):
+    """The template's NWell and pSD; a tap also raises its pSD strip to meet pSD.k on its own."""
     nwell = db.Region(db.Box(-row.nwell_extension, row.nwell_bottom, width + row.nwell_extension, row.nwell_top))
     psd = db.Region()
     for band in (row.psd_strip, row.psd):
         psd.insert(db.Box(-row.psd_extension, band.bottom, width + row.psd_extension, band.top))
+    rise = row.tap_psd_rise(width) if tap else 0
+    if rise:
+        psd.insert(db.Box(0, row.psd_strip.top, width, row.psd_strip.top + rise))
     return {"NWell.drawing": nwell, "pSD.drawing": psd.merged()}
 
 
@@ -66,7 +71,7 @@ def check_wells(layout, cell, row=None):
     row = row or Row()
     width = cell_width(layout, cell, row)
     faults = []
-    for name, expected in expected_wells(row, width).items():
+    for name, expected in expected_wells(row, width, tap=cell.name in TAPS).items():
         drawn = region(layout, cell, row, name)
         if drawn.is_empty():
             faults.append(f"{cell.name}: no {name}")

@@ -97,6 +97,27 @@ class Row:
         if self.nmos.height <= 0 or self.pmos.height <= 0:
             raise stl_rules.RuleError("row template leaves no device height")
 
+    def tap_psd_rise(self, width):
+        """Height in nm by which a tap of this width raises its pSD strip to meet pSD.k between empty
+        sites, over its own width only."""
+        r = self.rules
+        strip = self.psd_strip
+        short = r.number("pSD.k") * 1e6 - (width + 2 * self.psd_extension) * strip.height
+        if short <= 0:
+            return 0
+        rise = up(short / width, self.grid)
+
+        # Keep clear of neighbouring NMOS
+        # The rise covers the tap's own width only, so a neighbour's gate lies at least its edge margin
+        # and Act.c to the side, and its N+ Activ no lower than the NMOS band.
+        suffix = "1" if self.thick_oxide else ""
+        below = self.nmos.bottom - strip.top - rise
+        aside = self.edge_margin + nm(r.number("Act.c"))
+        if below < nm(r.number("pSD.d")) or math.hypot(aside, below) < nm(r.number("pSD.j" + suffix)):
+            raise stl_rules.RuleError(f"pSD rise of {rise} nm comes within pSD.j{suffix} or pSD.d of a "
+                                      "neighbouring NMOS")
+        return rise
+
     def track_y(self, index):
         return index * self.track_pitch
 

@@ -1,7 +1,9 @@
 # Row checks
+import klayout.db as db
 import pytest
 
 from tech import stl_checks
+from tech.stl_row import Row
 from stilra import gds
 from tests.cases import row_cells
 
@@ -65,3 +67,39 @@ def test_tap_passes(tmp_path):
     gds.write("stl_tap", tap)
     wells, pins = run(tap)
     assert wells == [] and pins == []
+
+
+def rewrite(source, target, name, change=None):
+    """Copy a one-cell layout under another name, with an optional edit of its pSD."""
+    layout, cell = stl_checks.read_cell(source)
+    cell.name = name
+    if change:
+        change(layout, cell, Row())
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return target
+
+
+def test_tap_rise_is_only_for_taps(tmp_path):
+    """The same layout under another name must match the template exactly, so its rise fails."""
+    tap = tmp_path / "stl_tap.gds"
+    gds.write("stl_tap", tap)
+    wells, _ = run(rewrite(tap, tmp_path / "stl_nottap.gds", "stl_nottap"))
+    assert wells and all("differs from the row template" in fault for fault in wells)
+
+
+@pytest.mark.parametrize("shift", [5, -5])
+def test_tap_rise_five_nm_off_fails(tmp_path, shift):
+    def move(layout, cell, row):
+        index = layout.find_layer(*row.rules.layer("pSD.drawing"))
+        rise = row.tap_psd_rise(row.site_width)
+        top = row.psd_strip.top + rise
+        cell.shapes(index).clear()
+        for band in (row.psd_strip, row.psd):
+            cell.shapes(index).insert(db.Box(-row.psd_extension, band.bottom, row.site_width + row.psd_extension, band.top))
+        cell.shapes(index).insert(db.Box(0, row.psd_strip.top, row.site_width, top + shift))
+
+    tap = tmp_path / "stl_tap.gds"
+    gds.write("stl_tap", tap)
+    wells, _ = run(rewrite(tap, tmp_path / "moved" / "stl_tap.gds", "stl_tap", move))
+    assert wells and all("differs from the row template" in fault for fault in wells)

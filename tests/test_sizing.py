@@ -1,5 +1,6 @@
 # Sizing benches
 import math
+import re
 import sys
 
 import pytest
@@ -179,8 +180,18 @@ def test_mismatch_spread_in_both_orders(tmp_path):
 def test_project_cdls_read():
     for path in run.FORMS.values():
         cell, pins, include = run.read_cdl(path)
+        cards = [line for line in path.read_text().splitlines() if line.startswith("M")]
+        lines = include.splitlines()
+        print(f"{cell}: {len(cards)} M cards")
         assert pins == run.PINS
-        assert all(line.startswith(("X", ".")) for line in include.splitlines())
+        assert lines[0] == f".SUBCKT {cell} A Y VDD VSS" and lines[-1] == f".ENDS {cell}"
+        assert lines[1:-1] == ["X" + card for card in cards]
+
+
+def test_stand_in_cards_go_in_as_written():
+    cell, pins, include = run.read_cdl(STAND_IN)
+    cards = [line for line in STAND_IN.read_text().splitlines() if not line.startswith("*")]
+    assert include.splitlines() == cards[:-1] + [f".ENDS {cell}"]
 
 
 def test_missing_cdl_fails(tmp_path):
@@ -189,17 +200,21 @@ def test_missing_cdl_fails(tmp_path):
 
 
 @pytest.mark.parametrize("card,message", [
-    ("MN1 Y A VSS sg13_lv_nmos m=1 w=1u l=130n", "garbled CDL card"),
-    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=1u l=", "garbled CDL card"),
-    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=1.2.3u l=130n", "garbled CDL card"),
-    ("RLOAD Y VSS", "garbled CDL card"),
-    ("QN1 Y A VSS npn", "garbled CDL card"),
-    (".ENDX", "garbled CDL card"),
+    ("MN1 Y A VSS sg13_lv_nmos m=1 w=1u l=130n", "device needs four nets and a model"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=1u l=", "cannot read value ''"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=1.2.3u l=130n", "cannot read value '1.2.3u'"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos_none m=1 w=1u l=130n", "unknown model sg13_lv_nmos_none"),
+    ("RLOAD Y VSS", "R card needs two nets and a value"),
+    ("CY Y VSS 0", "CY has a value out of range"),
+    ("BUP VDD Y v(A)/1e4", "B card needs two nets and V= or I="),
+    ("BUP VDD Y I=(v(A)/1e4", "unbalanced parentheses"),
+    ("QN1 Y A VSS npn", "cannot read 'QN1 Y A VSS npn'"),
+    (".ENDX", "cannot read '.ENDX'"),
 ])
 def test_garbled_cdl_line_fails(tmp_path, card, message):
     path = tmp_path / "stl_garbled.cdl"
     path.write_text(f".SUBCKT stl_garbled A Y VDD VSS\n{card}\n.ENDS\n")
-    with pytest.raises(run.RunError, match=message):
+    with pytest.raises(run.RunError, match=f"garbled CDL: .*stl_garbled.cdl:2: {re.escape(message)}"):
         run.read_cdl(path)
 
 
@@ -243,8 +258,11 @@ def test_truncated_output_fails():
 
 
 def test_ngspice_error_fails(tmp_path):
-    with pytest.raises(run.RunError, match="exited with code"):
+    with pytest.raises(run.RunError, match="unknown model sg13_lv_nmos_none"):
         run.transient("bad_model", CASES / "stl_sizing_badmodel.cdl", "tt_1p20V_25C", VIN, tmp_path)
+    with pytest.raises(run.RunError, match="exited with code 1"):
+        run.transient("no_subcircuit", CASES / "stl_sizing_nosubckt.cdl", "tt_1p20V_25C", VIN, tmp_path)
+    assert "unknown subckt" in (tmp_path / "ngspice.log").read_text()
 
 
 @pytest.mark.parametrize("body,message", [

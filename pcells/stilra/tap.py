@@ -30,4 +30,10 @@ def draw(canvas, sites=1):
     # Ties across the whole width
     canvas.tie(0, width, row.ptap)
     canvas.tie(0, width, row.ntap)
+
+    # Raise the pSD strip to pSD.k
+    rise = row.tap_psd_rise(width)
+    if rise:
+        canvas.box("psd", 0, row.psd_strip.top, width, row.psd_strip.top + rise)
     return width
+

@@ -12,6 +12,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT / "pcells") not in sys.path:
+    sys.path.insert(0, str(ROOT / "pcells"))
+
+from stilra import cdl  # noqa: E402
+
 BUILD = ROOT / "build" / "sizing"
 RESULTS = Path(__file__).resolve().parent / "results.txt"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -54,8 +59,9 @@ END_MARK = "sizing deck end"
 PINS = ["A", "Y", "VDD", "VSS"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-CDL_VALUE = re.compile(NUMBER + r"(?:t|g|meg|k|m|u|n|p|f|a)?", re.I)
-CDL_NAME = re.compile(r"[\w.#:\[\]<>!]+")
+
+# Card kinds of the forms and their stand-ins
+CDL_CARDS = "MRCBX"
 
 
 class RunError(RuntimeError):
@@ -66,73 +72,16 @@ def corner(name):
     return next(entry for entry in CORNERS if entry[0] == name)
 
 
-# Check one CDL card and return it as ngspice text
-def cdl_card(card, where):
-    fields = card.split()
-    kind = fields[0][:1].upper()
-    names = [field for field in fields if "=" not in field]
-    params = [field for field in fields if "=" in field]
-    garbled = not all(CDL_NAME.fullmatch(name) for name in names)
-    for param in params:
-        key, _, value = param.partition("=")
-        garbled |= not CDL_NAME.fullmatch(key) or not CDL_VALUE.fullmatch(value)
-    if kind == "M":
-        # the kit's devices are subcircuits, so M cards become X cards
-        garbled |= len(names) != 6 or fields[:6] != names
-        card = "X" + card
-    elif kind in "RC":
-        garbled |= len(names) != 4 or fields[:4] != names or not CDL_VALUE.fullmatch(names[3])
-    elif kind == "X":
-        garbled |= len(names) < 3 or fields[:len(names)] != names
-    elif kind == "B":
-        garbled = len(fields) < 4 or fields[3][:2].upper() not in ("V=", "I=")
-    else:
-        garbled = True
-    if garbled:
-        raise RunError(f"garbled CDL card at {where}: {card}")
-    return card
-
-
 # Read a CDL subcircuit as name, pins and ngspice text
 def read_cdl(path):
     path = Path(path)
     if not path.is_file():
         raise RunError(f"missing CDL: {path}")
-
-    # Join continuation lines first, keeping the first line number for messages.
-    cards = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise RunError(f"continuation without a card at {path}:{number}")
-            cards[-1][1] += " " + line[1:].strip()
-        else:
-            cards.append([number, line])
-
-    lines, name, pins = [], None, []
-    for number, card in cards:
-        where = f"{path}:{number}"
-        keyword = card.split()[0].upper()
-        if keyword == ".SUBCKT":
-            if name is not None:
-                raise RunError(f"second .SUBCKT before .ENDS at {where}")
-            _, name, *pins = card.split()
-            if not pins:
-                raise RunError(f".SUBCKT without pins at {where}")
-            lines.append(card)
-        elif name is None:
-            continue
-        elif keyword == ".ENDS":
-            lines.append(card)
-            return name, pins, "\n".join(lines) + "\n"
-        else:
-            lines.append(cdl_card(card, where))
-    if name is None:
-        raise RunError(f"no .SUBCKT in {path}")
-    raise RunError(f"no .ENDS after .SUBCKT {name} in {path}")
+    try:
+        circuit = cdl.read(path, kinds=CDL_CARDS)
+    except cdl.CdlError as error:
+        raise RunError(f"garbled CDL: {error}") from None
+    return circuit.name, circuit.pins, cdl.ngspice(circuit)
 
 
 # Read an extracted netlist as name, pins and its own text

@@ -21,12 +21,27 @@ behind them, and `study/reference/` keeps the paper's full form at schematic lev
 
 ## What you need
 
-- The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), as `$PDK_ROOT/ihp-sg13g2`.
-- A Python 3.11 with KLayout's Python module `klayout` and pytest, given as `$PYTHON_EXE`
-  (default `/opt/eda/bin/python3`).
-- ngspice, Magic, netgen, Yosys and OpenROAD on `PATH`.
-- `signoff`, the sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-  `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+To build the views with `make`, you need the following:
+
+- GNU Make 4.3 or later, because the Liberty and Verilog rules are grouped targets (`&:`).
+- The IHP SG13G2 PDK as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). The layout, LEF and site LEF
+  writers read its KLayout rule table, layer table and technology LEF, the characteriser reads its ngspice
+  models, and `signoff extract` reads its Magic set-up.
+- Python 3.11 or later with KLayout's Python module `klayout`, given as `$PYTHON_EXE` (default
+  `/opt/eda/bin/python3`).
+- `signoff` on `PATH`. `make` calls `signoff extract`, which runs Magic and netgen, so both must be on `PATH` too.
+- ngspice on `PATH`, built with OSDI support, because the kit's MOS models are OSDI plugins. `make lib` runs it.
+
+`make test` needs all of that, and also the following:
+
+- pytest in `$PYTHON_EXE`.
+- The tools that `signoff run signoff/stl_cells.toml` calls, all on `PATH`: KLayout (`klayout`), Magic, netgen,
+  ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenSTA (`sta`) and `patch`.
+
+`signoff` is the sign-off tool that is installed on the project's machines as `/usr/local/bin/signoff`. It is not
+part of this repository, and neither `make` nor `make test` fetches or installs it. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
 ## Building
 
@@ -34,6 +49,10 @@ behind them, and `study/reference/` keeps the paper's full form at schematic lev
 make          # every view: GDS, LEF, site LEF, Liberty, Verilog and datasheets
 make test     # the project's tests, a rebuild from source, the row checks and signoff
 ```
+
+Each step prints one line, such as `gds stl_tap` or `lib 4 corners`, and then the output of its tool. A second
+`make` finds every view up to date and does nothing. The characteriser runs one ngspice process on each core
+that `make` may use, as `nproc` counts them. To change that, set `JOBS`, for example `make lib JOBS=4`.
 
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
 characterises every cell again into `build/rebuilt/`, compares the static-current bench with a DC operating
@@ -49,7 +68,7 @@ rebuilt views with the committed ones.
 | LEF | `cells/CELL/CELL.lef`, `lef/stl_site.lef` | `make lef`, `make site` |
 | Liberty | `lib/stl_CORNER.lib` | `make lib`, from ngspice runs on the extracted netlists |
 | Verilog | `cells/CELL/CELL.v` | `make verilog`, from `cells/stl_functions.toml` and the typical Liberty |
-| Datasheet | `doc/datasheets/CELL.rst` | `make datasheets` |
+| Datasheet | `doc/datasheets/CELL.rst`, every cell but the tap | `make datasheets` |
 
 The characteriser in `char/` simulates the netlist that `signoff extract signoff/stl_cells.toml CELL` writes
 to `build/extracted/CELL.spice`. The corners are those of the locked limits, and the characteriser writes
@@ -80,7 +99,7 @@ then call `stilra.library()`, which registers the library "Stilra".
 | site width | 0.48 um, Metal2 tracks at x = 0.24 + 0.48 k | technology LEF |
 | rails | VSS at y = 0, VDD at y = 5.04, Metal1, 0.26 um wide | `tech/stl_row.py` |
 | NWell | from y = 2.52 um to 5.43 um, 0.24 um past both side edges (NW.e) | `tech/stl_row.py` |
-| pSD | y = -0.18 to 0.18 um and 2.52 to 4.86 um, 0.075 um past both side edges | `tech/stl_row.py` |
+| pSD | y = -0.18 to 0.18 um and 2.52 to 4.86 um, 0.075 um past both side edges; stl_tap raises its own strip to 0.23 um to meet pSD.k between empty sites | `tech/stl_row.py` |
 | tap distance | 17.28 um, widest cell below 34.08 um | `tech/stl_taps.py` |
 
 Rows alternate between N and FS and share their rails. Only `stl_tap` draws Activ under the rails. Every other
