@@ -153,8 +153,7 @@ Third review
 ------------
 
 The plan was reviewed again after the paper's form of the shifter missed the cold slow corner. The rows below
-are those that concern the shifter, its corners and the budgets. The drawing kit's findings come with the kit
-that uses the row's height.
+are those that concern the shifter, its corners and the budgets.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +192,62 @@ that uses the row's height.
    * - T4
      - The first kit signs off a layout that the next kit replaces.
      - medium
-     - Kept. The reduced shifter is drawn with the channel kit in a channel of four tracks, and every locked
-       row runs again on each landing, so the redrawn cell is held to the same rows.
+     - Kept. The reduced shifter was drawn first with the channel kit (20 sites) and then with the band kit
+       (13 sites). Every locked row runs again on each landing, so the redrawn cell is held to the same rows.
      - ``signoff run`` whole in ``make test`` on every landing.
    * - T5
      - The first sizing's output stage matched sg13g2_buf_4 while the tables compared it with sg13g2_buf_2.
      - low
-     - MP31 and MN31 have the widths of sg13g2_buf_2's output stage. At tt the cell gives 476 uA pull-up and
-       580 uA pull-down against 473 uA and 580 uA for sg13g2_buf_2.
-     - ``python3 study/sizing/run.py``, table of output currents (``study/sizing/results.txt``).
+     - MP31 and MN31 have the widths of sg13g2_buf_2's output stage, in three fingers each. At tt the extracted
+       cell gives 478 uA pull-up and 569 uA pull-down against 473 uA and 580 uA for sg13g2_buf_2.
+     - ``python3 study/sizing/run.py``, table of output currents (``study/sizing/layouts.txt``).
+
+Routing probe
+-------------
+
+Twelve shifters of the paper's form were placed and routed on stl_site, and the kit's deck was run on the
+merged GDS. The band kit of ``pcells/stilra/bands.py`` enforces the drawing rules that the probe asked for in
+its own checks, which every PCell runs before it writes a shape, and a failed check stops ``make gds``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - A cell's Via1 between track 11 and the rail lay 0.085 um from the Via1 that the power grid drops on the
+       rail (V1.b).
+     - high
+     - The kit's check requires every Via1 at a vertical-track x and a horizontal-track y of tracks 1 to 11.
+       stl_lsup_x1 has no Via1 at all, and its pins hold their landings on tracks 6 and 8.
+     - ``tests/test_bands.py`` (a Via1 moved 5 nm each way off its crossing, and one between track 11 and the
+       rail, must fail). The kit's DRC on the routed block comes with the register file (pending).
+   * - P2
+     - A tap between empty sites had 0.227 um2 of pSD, under pSD.k.
+     - high
+     - stl_tap raises its own pSD strip by 0.05 um over its width (``tech/stl_row.py``, tap_psd_rise) to
+       0.2508 um2. The row check expects the rise on the tap only.
+     - ``tests/test_tap_drc.py`` runs the kit's DRC deck on lone taps in both row flips and beside stl_lsup_x1,
+       with no marker, and on the old tap, which gives the pSD.k marker. ``tests/test_checks.py`` moves the
+       rise by 5 nm.
+   * - P3
+     - Two cells two sites apart left an NWell notch under NW.b.
+     - medium
+     - The flow fills every gap, with stl_tap until the fill cells exist.
+     - The routed block, not built yet (pending).
+   * - P4
+     - The 59-site shifter fitted only the inner rows between the taps that tapcell puts every 17.28 um.
+     - medium
+     - The kit's check refuses a cell wider than 35 sites. stl_lsup_x1 is 13 sites.
+     - ``tests/test_bands.py`` (35 sites pass, 36 fail) and the width test of every library cell. The routed
+       block is pending.
+   * - P5
+     - Off-track Metal2 blocked two tracks each and hid pin Y.
+     - medium
+     - The kit's check requires Metal2 to be a line on a vertical track, and a pin net may have no Metal2
+       outside its pin. stl_lsup_x1 has no Metal2.
+     - ``tests/test_bands.py`` (Metal2 moved 5 nm off its track, and Metal2 on a pin net, must fail).

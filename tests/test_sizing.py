@@ -79,11 +79,12 @@ def test_crossing_must_fall_inside_the_hold(edge, offset, kept):
 
 def test_unsettled_load_prints_no_delay():
     result = run.judge(settled(ylowq950=0.2, tphl950=18.8e-9), VDD)
-    result.update(ivin=-1e-6, izero=-1e-6)
+    result.update(ivin=-1e-6, izero=-1e-6, energy=43.2e-15)
     row = run.sweep_row("tt_1p20V_25C", 0.4, result).split()
     print(" ".join(row))
     assert row[2] == "no" and row[5] == "1500"
     assert row[6:9] == ["-", "-", "-"]
+    assert row[-1] == "43.2"
 
 
 # Stand-in transient
@@ -106,6 +107,10 @@ def test_stand_in_against_hand_calculation(tmp_path):
         assert result[name] == pytest.approx(value, rel=0.01)
     assert result["delay50"] == pytest.approx((expected["tphl50"] + expected["tplh50"]) / 2, rel=0.01)
 
+    # The rising output draws C V2 from VDD and the falling one nothing, so the mean is half of it.
+    print(f"energy: {result['energy'] * 1e15:.2f} fJ against {light * VDD ** 2 / 2 * 1e15:.2f} fJ")
+    assert result["energy"] == pytest.approx(light * VDD ** 2 / 2, rel=0.01)
+
     # The 950 fF output crosses VDD/2 but is still 174 mV up a quarter hold before the end.
     assert result["works"] is False
     assert "delay950" not in result and "tphl950" not in result
@@ -115,6 +120,7 @@ def test_stand_in_against_hand_calculation(tmp_path):
     assert float(row[5]) == pytest.approx(623.8, abs=2)
     assert row[6:9] == ["-", "-", "-"]
     assert float(row[9]) == pytest.approx(17000, rel=0.001) and float(row[10]) == pytest.approx(22000, rel=0.001)
+    assert float(row[11]) == pytest.approx(43.2, rel=0.01)
 
 
 def test_output_current_against_hand_calculation(tmp_path):

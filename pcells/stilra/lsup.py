@@ -2,65 +2,158 @@
 import klayout.db as db
 
 from . import FAILURES, ROOT
+from .bands import BandCell, LayoutError, Run
 from .cdl import read
-from .channel import ChannelCell, LayoutError, Place, Route, pack
 from .kit import Canvas
 
-NMOS_ORDER = ["MN1", "MN0", "MN21", "MN31"]
-PMOS_ORDER = ["MP2", "MP1", "MP21", "MP31"]
-
-# NMOS placed under the PMOS they work with
-NMOS_UNDER = {"MN21": "MP21", "MN31": "MP31"}
-
-CHANNEL = (5, 8)
-
-
-def routes(drive):
-    return [
-        Route("5", 5, [("MN0", "s"), ("MP2", "s")]),
-        Route("21", 5, [("MN21", "d"), ("MP21", "d"), ("MP31", "g"), ("MN31", "g")]),
-        Route("VDD", 6, [("MN0", "d"), ("MN0", "g")], feed=[("MN0", "d")]),
-        Route("Y", 6, [("MN31", "d"), ("MP31", "d")], pin=True),
-        Route("A", 7, [("MN1", "g"), ("MP1", "g"), ("MP2", "g")], pin=True),
-        Route("1", 8, [("MN1", "d"), ("MP1", "d"), ("MP2", "d"), ("MP21", "g"), ("MN21", "g")]),
-    ]
+# Horizontal tracks: the gap between the bands, and the one for pin A over the empty PMOS band
+GAP = 6
+PIN_A = 8
 
 
 def draw(canvas, circuit, drive=1):
-    row = canvas.row
-    start = row.edge_margin
-    pmos, right_p = pack(canvas, circuit, PMOS_ORDER, start)
-    anchors = {name: pmos[over] for name, over in NMOS_UNDER.items()}
-    nmos, right = pack(canvas, circuit, NMOS_ORDER, start, anchors)
-    sites = -(-(max(right, right_p) + row.edge_margin) // row.site_width)
-    canvas.frame(sites)
+    """stl_lsup_x1 on the band grid.
 
-    cell = ChannelCell(canvas, circuit, sites, CHANNEL)
-    for name, x in list(nmos.items()) + list(pmos.items()):
-        cell.place(Place(name, x))
-    for route in routes(drive):
-        resolve(cell, route)
-        cell.route(route)
-    cell.close_gaps()
+    Columns 0 to 11 carry, from the left, MN0 under an empty PMOS band (so its VDD rises straight to the
+    rail), MP2 over MN0's node 5 and MN1's node 1, MN1, MN21/MP21 and MN31/MP31. MP1, with its 4 um gate
+    along the row, lies along the top of the PMOS band over the empty space and the smaller PMOS, from node 1
+    in column 2 to its own VDD column. The bands meet on track 6, which carries nodes 1, 21 and Y and every
+    gate contact but A's."""
+    row = canvas.row
+    half = canvas.rule("Cnt.a") // 2 + canvas.rule("Cnt.c")
+    probe = BandCell(canvas, circuit, 1)
+    column = probe.column_x
+    mp1 = circuit.device("MP1")
+    to_gate = canvas.rule("Gat.d") + canvas.rule("Cnt.c")
+    mp1_drain = column(2)
+    mp1_source = mp1_drain + canvas.rule("Cnt.a") + 2 * to_gate + int(round(mp1.length * 1000))
+    right = max(column(11), mp1_source) + half + row.edge_margin
+    sites = -(-right // row.site_width)
+    canvas.frame(sites)
+    cell = BandCell(canvas, circuit, sites)
+
+    # Devices
+    nmos, pmos = row.nmos, row.pmos
+    mp1_width = canvas.snap(mp1.width * 1000 / mp1.fingers)
+    cell.place(Run("nmos", [(column(0), "VDD"), (column(1), "5")], ["MN0"], nmos.bottom))
+    cell.place(Run("nmos", [(column(2), "1"), (column(3), "VSS"), (column(4), "1"), (column(5), "VSS")],
+                   ["MN1"] * 3, nmos.bottom))
+    cell.place(Run("nmos", [(column(6), "VSS"), (column(7), "21")], ["MN21"], nmos.bottom))
+    cell.place(Run("nmos", [(column(8), "VSS"), (column(9), "Y"), (column(10), "VSS"), (column(11), "Y")],
+                   ["MN31"] * 3, nmos.bottom))
+    cell.place(Run("pmos", [(column(1), "5"), (column(2), "1")], ["MP2"], pmos.bottom))
+    cell.place(Run("pmos", [(column(6), "VDD"), (column(7), "21")], ["MP21"], pmos.bottom))
+    cell.place(Run("pmos", [(column(8), "VDD"), (column(9), "Y"), (column(10), "VDD"), (column(11), "Y")],
+                   ["MP31"] * 3, pmos.bottom))
+    cell.place(Run("pmos", [(mp1_drain, "1"), (mp1_source, "VDD")], ["MP1"], pmos.top - mp1_width))
+
+    gates(cell, canvas)
+    wires(cell, canvas, mp1_source)
     faults = cell.check()
     if not faults:
         cell.commit()
     return sites, faults
 
 
-def resolve(cell, route):
-    """Turn feed device names and the pin flag into x positions."""
-    feeds = []
-    for name, terminal in route.feed:
-        drawn = cell.drawn[name]
-        net = drawn.device.drain if terminal == "d" else drawn.device.source
-        feeds.append(max(column for column, column_net in drawn.columns if column_net == net))
-    route.feed = feeds
-    if route.pin is True:
-        xs = [x for _, _, x in cell.terminal_points(route)]
-        centre = (min(xs) + max(xs)) // 2
-        track = (centre - cell.row.site_width // 2) // cell.row.site_width
-        route.pin = cell.row.track_x(track)
+def finger(cell, name, index=0):
+    return [finger for finger in cell.fingers if finger.device.name == name][index]
+
+
+def gates(cell, canvas):
+    """Join the gate fingers in GatPoly and give each gate net its contact."""
+    y = cell.track_y(GAP)
+    bar = canvas.rule("Gat.a")
+    cap = canvas.rule("Gat.c")
+
+    def riser(net, low_finger, top):
+        return cell.poly(net, low_finger.left, low_finger.high + cap, low_finger.right, top)
+
+    def bar_across(net, first, last):
+        return cell.poly(net, first.left, y - bar // 2, last.right, y - bar // 2 + bar)
+
+    # MN0 ties its gate to VDD beside its drain
+    mn0 = finger(cell, "MN0")
+    riser("VDD", mn0, y)
+    cell.poly_contact("VDD", cell.column_x(0) + canvas.rule("M1.a") // 2, y)
+
+    # A: MN1's fingers meet on a bar in the gap, and one rises to MP1, which MP2 reaches from below
+    mn1 = [finger(cell, "MN1", index) for index in range(3)]
+    mp1, mp2 = finger(cell, "MP1"), finger(cell, "MP2")
+    for each in mn1:
+        riser("A", each, y)
+    bar_across("A", mn1[0], mn1[-1])
+    cell.poly("A", mn1[1].left, y, mn1[1].right, mp1.low - cap)
+    dogbone = mp1.high - canvas.rule("Cnt.a") - 2 * canvas.rule("Cnt.c")
+    step = dogbone - canvas.rule("Gat.d") - bar
+    cell.poly("A", mp2.left, mp2.high + cap, mp2.right, step + bar)
+    cell.poly("A", mp2.left, step, mp1.left + bar, step + bar)
+    cell.poly("A", mp1.left, step, mp1.left + bar, mp1.low - cap)
+    cell.poly_contact("A", cell.gate_x(3), cell.track_y(PIN_A))
+
+    # Node 1 on the shared gate of MN21 and MP21
+    mn21, mp21 = finger(cell, "MN21"), finger(cell, "MP21")
+    cell.poly("1", mn21.left, mn21.high + cap, mn21.right, mp21.low - cap)
+    cell.poly_contact("1", cell.gate_x(6) - offset(canvas, cell), y)
+
+    # Node 21 on the output stage's three shared gates
+    mn31 = [finger(cell, "MN31", index) for index in range(3)]
+    mp31 = [finger(cell, "MP31", index) for index in range(3)]
+    for low, high in zip(mn31, mp31):
+        cell.poly("21", low.left, low.high + cap, low.right, high.low - cap)
+    bar_across("21", mn31[0], mn31[-1])
+    cell.poly_contact("21", cell.gate_x(8) - offset(canvas, cell), y)
+
+
+def offset(canvas, cell):
+    """Shift of a gap contact off its gate, away from the strap of the next column, so that its Metal1
+    keeps M1.b from that strap."""
+    reach = cell.pitch // 2 - canvas.rule("M1.a") // 2
+    return canvas.snap(canvas.rule("M1.b") + canvas.rule("Cnt.a") // 2 - reach)
+
+
+def wires(cell, canvas, mp1_source):
+    column = cell.column_x
+    y = cell.track_y(GAP)
+    half = canvas.rule("Cnt.a") // 2
+    strap = {}
+    for (layer, net), shapes in cell.nets.items():
+        if layer == "metal1":
+            for polygon in shapes.each():
+                box = polygon.bbox()
+                strap.setdefault((net, box.center().x), []).append(box)
+
+    def ends(net, x):
+        boxes = strap[(net, x)]
+        return min(box.bottom for box in boxes), max(box.top for box in boxes)
+
+    # Supplies to their rails
+    for x in (column(0),):
+        cell.to_rail("VDD", x, ends("VDD", x)[0])
+    for x in (column(6), column(8), column(10), mp1_source):
+        cell.to_rail("VDD", x, ends("VDD", x)[0])
+    for x in (column(3), column(5), column(6), column(8), column(10)):
+        cell.to_rail("VSS", x, ends("VSS", x)[1])
+
+    # Straps across the gap
+    for net, index in (("5", 1), ("1", 2), ("21", 7), ("Y", 9), ("Y", 11)):
+        x = column(index)
+        low, high = ends(net, x)
+        cell.strap(net, x, low, high)
+    low, _ = ends("1", column(4))
+    cell.strap("1", column(4), low, y + canvas.rule("M1.a") // 2)
+
+    # Gap wires
+    cell.track("1", GAP, column(2) - half, cell.gate_x(6) - offset(canvas, cell) + half)
+    cell.track("21", GAP, column(7) - half, cell.gate_x(8) - offset(canvas, cell) + half)
+    cell.track("Y", GAP, column(9) - half, column(11) + half)
+
+    # Pins with their Via1 landings, A's long enough for the Metal1 area
+    site = cell.row.site_width
+    landing = cell.landing("A", (cell.gate_x(3) - site // 2) // site + 1, PIN_A)
+    length = canvas.snap(canvas.rules.number("M1.d") * 1e6 / canvas.rule("M1.a") + canvas.grid)
+    cell.pin("A", landing)
+    cell.pin("A", cell.track("A", PIN_A, min(cell.gate_x(3) - half, landing.right - length), landing.right))
+    cell.pin("Y", cell.landing("Y", (cell.gate_x(9) - site // 2) // site, GAP))
 
 
 class Lsup(db.PCellDeclarationHelper):

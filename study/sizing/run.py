@@ -156,6 +156,8 @@ def transient_deck(title, cell, section, vdd, temp, vin, loads=LOADS, seed=None)
     lines += [
         f"meas tran ivin avg i(vdd{loads[0]}) from={fall - 2e-9:.6g} to={fall - 0.1e-9:.6g}",
         f"meas tran izero avg i(vdd{loads[0]}) from={end - 2e-9:.6g} to={end - 0.1e-9:.6g}",
+        f"meas tran qrise integ i(vdd{loads[0]}) from={rise:.6g} to={fall - 0.1e-9:.6g}",
+        f"meas tran qfall integ i(vdd{loads[0]}) from={fall:.6g} to={end - 0.1e-9:.6g}",
         ".endc",
         ".end",
     ]
@@ -276,8 +278,18 @@ def transient(form, cdl, corner_name, vin, folder, seed=None):
     deck = transient_deck(title, cell, section, vdd, temp, vin, loads, seed)
     levels = [f"{level}{load}" for level in ("ylow", "ylowq", "yhigh", "yhighq") for load in loads]
     edges = [f"{edge}{load}" for edge in ("tphl", "tplh") for load in loads]
-    values = simulate(folder, deck, include, levels + ["ivin", "izero"], edges)
+    values = simulate(folder, deck, include, levels + ["ivin", "izero", "qrise", "qfall"], edges)
+    values["energy"] = energy(values, vdd)
     return judge(values, vdd, loads)
+
+
+# Energy per transition of the light load: VDD charge in each edge's hold less the current settled at its
+# end over the same time, times VDD, averaged over both edges
+def energy(values, vdd):
+    window = HOLD - 0.1e-9
+    rising = -values["qrise"] + values["ivin"] * window
+    falling = -values["qfall"] + values["izero"] * window
+    return vdd * (rising + falling) / 2
 
 
 def sweep(forms, pool):
@@ -444,7 +456,8 @@ def sweep_row(name, vin, result):
             f"{number(result['ylow50'], 1e3, 1)}{number(result['yhigh50'], 1e3, 1, 9)}"
             f"{number(result.get('delay50'), 1e12, 0, 9)}{number(result.get('delay950'), 1e12, 0, 10)}"
             f"{number(result.get('tphl950'), 1e12, 0, 9)}{number(result.get('tplh950'), 1e12, 0, 9)}"
-            f"{number(result['ivin'], -1e9, 1, 10)}{number(result['izero'], -1e9, 2, 10)}")
+            f"{number(result['ivin'], -1e9, 1, 10)}{number(result['izero'], -1e9, 2, 10)}"
+            f"{number(result['energy'], 1e15, 1, 9)}")
 
 
 def drive_row(name, up, down):
@@ -510,13 +523,17 @@ def report(forms, sweeps, bisections, drives, command, samples=None):
         "delay: mean of rise and fall, 50 % of VIN at A to 50 % of VDD at Y, second input cycle,"
         " given only where Y of that load swings fully",
         "static current: mean VDD current of the 50 fF instance over the last 2 ns of each hold",
+        "energy: VDD charge of the 50 fF instance in each hold less that current over the hold, times VDD,"
+        " mean of both edges",
         "",
     ]
     for form in forms:
         lines += [
             f"{form} ({os.path.relpath(forms[form], ROOT)})",
-            "corner           VIN   full   Y low   Y high  delay50  delay950  tphl950  tplh950  I(A=VIN)   I(A=0)",
-            "                 V     swing  mV      mV      ps       ps        ps       ps       nA         nA",
+            "corner           VIN   full   Y low   Y high  delay50  delay950  tphl950  tplh950  I(A=VIN)   I(A=0)"
+            "    E50",
+            "                 V     swing  mV      mV      ps       ps        ps       ps       nA         nA"
+            "        fJ",
         ]
         for name, *_ in CORNERS:
             for vin in SWINGS[name]:

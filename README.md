@@ -9,11 +9,11 @@ prefix `stl_`.
 | Cell | Pins | Function | State |
 |---|---|---|---|
 | stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | every view |
-| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (20 sites) | every view |
+| stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (13 sites) | every view |
 
 stl_lsup_x1 is the reduced form of the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter
 for Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. On the extracted cell it reaches full swing from
-a 0.5 V input at all six corners, draws at most 913 nA with A held at 0.5 V and at most 1.6 nA with A at 0, in
+a 0.5 V input at all six corners, draws at most 913 nA with A held at 0.5 V and at most 1.7 nA with A at 0, in
 the rows of `signoff run signoff/stl_cells.toml`. `cells/stl_lsup_x1/README.rst` gives its figures and the runs
 behind them, and `study/reference/` keeps the paper's full form at schematic level. The cells still to come
 (latch, register bit, buffer, drives, tie and fill cells) and every other open item are listed in
@@ -100,8 +100,17 @@ then call `stilra.library()`, which registers the library "Stilra".
 | rails | VSS at y = 0, VDD at y = 5.04, Metal1, 0.26 um wide | `tech/stl_row.py` |
 | NWell | from y = 2.52 um to 5.43 um, 0.24 um past both side edges (NW.e) | `tech/stl_row.py` |
 | pSD | y = -0.18 to 0.18 um and 2.52 to 4.86 um, 0.075 um past both side edges; stl_tap raises its own strip to 0.23 um to meet pSD.k between empty sites | `tech/stl_row.py` |
-| tap distance | 17.28 um, widest cell below 34.08 um | `tech/stl_taps.py` |
+| tap distance | 17.28 um; a cell is at most 35 sites, so it fits between the taps of the first and last rows | `tech/stl_taps.py`, `pcells/stilra/bands.py` |
 
 Rows alternate between N and FS and share their rails. Only `stl_tap` draws Activ under the rails. Every other
 cell is tapless, and a signal pin holds a Via1 landing at a Metal2 track and a Metal1 track (tracks 1 to 11).
 The rule values come from the kit's own files through `tech/stl_rules.py`, and no rule value is typed by hand.
+
+The cells are drawn with the band kit in `pcells/stilra/bands.py`. It places devices in the full NMOS band
+(y = 0.48 to 2.21 um) and PMOS band (2.83 to 4.56 um) on a grid of contacted columns 0.51 um apart, and draws
+a pair that shares a gate as one GatPoly column with its contact in the gap between the bands. Metal1 carries
+the straps and the wires on the horizontal tracks, and Metal2, where a cell needs it, runs on the vertical
+tracks. Before a PCell writes a shape, the kit checks its spacing, widths, areas, cut enclosures and the
+connection of every net, that each Via1 sits on a crossing of tracks 1 to 11 and each Metal2 on a vertical
+track, that a pin net has no Metal2 outside its pin and that the cell is at most 35 sites. A failed check
+stops `make gds`.
