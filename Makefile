@@ -22,7 +22,14 @@ CHAR := $(wildcard char/*.py) cells/stl_functions.toml signoff/stl_cells.limits.
 TAP_DISTANCE := tech/stl_taps.py tech/stl_row.py tech/stl_rules.py
 REBUILT := build/rebuilt
 
-.PHONY: all gds lef site extract lib verilog datasheets check static-check pytest rebuilt signoff test clean
+# Study benches of stl_lsup_x1 and the kit buffer; CI runs them in steps of 100 fF within signoff run
+STUDY_LOADED := study_lsup study_buf
+STUDY_OTHERS := lsup_static study_buf_static study_drive lowest_lsup lowest_buf
+STUDY_TABLES := build/signoff/study/spec/values.csv build/signoff/study_others/spec/values.csv
+STUDY_LOADS := $(shell seq -s, -f %gf 50 50 950)
+STUDY := $(wildcard study/*.py) $(wildcard study/benches/*) study/reference/stl_lsup_paper.cdl
+
+.PHONY: all gds lef site extract lib verilog datasheets check static-check pytest rebuilt signoff study study-mismatch test clean
 
 all: gds lef site lib verilog datasheets
 
@@ -101,6 +108,30 @@ rebuilt: $(GDS) $(NETLISTS)
 	@echo "rebuilt datasheets"
 	@$(PYTHON) -m char datasheets --libs lib --out $(REBUILT)/doc/datasheets
 
+# The full study: loads in steps of 50 fF, the paper's form beside the cell, the checks, plots and misses
+study: $(NETLISTS) $(LIBS) $(STUDY)
+	@echo "study benches, loads in steps of 50 fF"
+	@signoff sim signoff/stl_cells.toml $(STUDY_LOADED) --at cload=$(STUDY_LOADS) -j $(JOBS) --out build/signoff/study
+	@echo "study benches without a load"
+	@signoff sim signoff/stl_cells.toml $(STUDY_OTHERS) -j $(JOBS) --out build/signoff/study_others
+	@echo "study paper form"
+	@$(PYTHON) study/paper.py --step 50 --jobs $(JOBS) --out build/study/paper_values.csv
+	@echo "study checks"
+	@$(PYTHON) study/checks.py $(STUDY_TABLES)
+	@echo "study plots"
+	@$(PYTHON) study/plots.py $(STUDY_TABLES) build/study/paper_values.csv
+	@echo "study report"
+	@$(PYTHON) study/report.py $(STUDY_TABLES) build/study/paper_values.csv > build/study/report.txt
+	@cat build/study/report.txt
+
+# Thirty mismatch samples a load of stl_lsup_x1's energy-delay product; reported, not gated, not in CI
+study-mismatch: $(NETLISTS) $(STUDY)
+	@echo "study mismatch, 30 samples a load"
+	@signoff sim signoff/stl_study.toml study_lsup --samples 30 -j $(JOBS) --out build/signoff/study_mismatch
+	@$(PYTHON) study/plots.py build/signoff/study_mismatch/spec/values.csv
+	@$(PYTHON) study/report.py build/signoff/study_mismatch/spec/values.csv > build/study/mismatch.txt
+	@cat build/study/mismatch.txt
+
 signoff:
 	@echo "signoff stl_cells"
 	@signoff run signoff/stl_cells.toml
@@ -111,6 +142,10 @@ test: pytest
 	@$(MAKE) --no-print-directory gds check rebuilt static-check
 	@echo "signoff stl_cells"
 	@status=0; signoff run signoff/stl_cells.toml || status=$$?; \
+	echo "study paper form"; $(PYTHON) study/paper.py --jobs $(JOBS) || status=1; \
+	echo "study checks"; $(PYTHON) study/checks.py build/signoff/stl_cells/spec/values.csv || status=1; \
+	echo "study report"; $(PYTHON) study/report.py build/signoff/stl_cells/spec/values.csv \
+		build/study/paper_values.csv || status=1; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . ; \
 	exit $$status
 

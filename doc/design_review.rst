@@ -35,8 +35,10 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - The kit buffer does not switch at 0.4 V to 0.6 V, and its failed measure voids the shifter's figures in
        a shared deck.
      - medium
-     - The kit buffer gets its own bench with its measures in ``may_fail`` and a 0/1 switch figure.
-     - Study benches, not written yet (pending).
+     - The kit buffer gets its own bench with its measures in ``may_fail`` and a 0/1 switch figure. Its
+       delays are measured only where it switches, and -1 is printed elsewhere.
+     - ``signoff run`` bench study_buf at VIN 0.4, 0.5, 0.6 and 1.0 V at every corner, beside study_lsup in the
+       same run. sg13g2_buf_2 does not switch from 0.4 or 0.5 V at any corner (study/README.rst).
    * - R4
      - At ss and -40 C an sg13_lv_nmos with its gate at 0.5 V carries about 8.5 times less current than at
        125 C, so the full-swing target could pass hot and fail cold.
@@ -52,7 +54,8 @@ not built yet says so, and the part is listed in ``signoff/pending``.
      - medium
      - The study's binding rows are added to the lock together with the study, and a pending row lists them
        until then.
-     - ``signoff run`` lock passes on every run; the study rows are pending.
+     - ``signoff run`` lock passes on every run. The study's figures are stretch rows in the project's file,
+       and their binding rows are pending for the owner of the locked limits.
    * - R6
      - The stock flow stops on the bitline's three-state drivers, removes the wordline buffers and puts a
        full-swing buffer on every port, so a 0.5 V write never arrives.
@@ -187,8 +190,9 @@ are those that concern the shifter, its corners and the budgets.
      - medium
      - The characteriser takes the charge in each edge's window less the settled current over that window.
        The static current is given on its own in the Liberty and the datasheet.
-     - ``tests/test_char.py`` (energy by hand, with 1 uA standing current subtracted). The study's energy
-       against C V2 and the cell's own charge comes with the study (pending).
+     - ``tests/test_char.py`` (energy by hand, with 1 uA standing current subtracted). ``study/checks.py`` in
+       ``make test`` compares the study's energy with half of C V2 of the load and with the Liberty's
+       internal energy.
    * - T4
      - The first kit signs off a layout that the next kit replaces.
      - medium
@@ -200,7 +204,8 @@ are those that concern the shifter, its corners and the budgets.
      - low
      - MP31 and MN31 have the widths of sg13g2_buf_2's output stage, in three fingers each. At tt the extracted
        cell gives 478 uA pull-up and 569 uA pull-down against 473 uA and 580 uA for sg13g2_buf_2.
-     - ``python3 study/sizing/run.py``, table of output currents (``study/sizing/layouts.txt``).
+     - Bench study_drive in ``signoff run`` at every corner, and ``study/report.py``, which fails when the
+       study's buffer is not the nearest by output current (``tests/test_study.py`` in three orders).
 
 Routing probe
 -------------

@@ -410,6 +410,8 @@ class BandCell:
                 continue
             for polygon in shapes.merged().each():
                 self.canvas.cell.shapes(self.canvas.layer(layers[layer])).insert(polygon)
+        # One label a pin, on its first shape
         for net, boxes in self.pins.items():
-            for box in boxes:
-                self.canvas.pin(net, box)
+            self.canvas.pin(net, boxes[0])
+            for box in boxes[1:]:
+                self.canvas.cell.shapes(self.canvas.layer("metal1_pin")).insert(box)

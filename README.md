@@ -34,7 +34,8 @@ To build the views with `make`, you need the following:
 
 `make test` needs all of that, and also the following:
 
-- pytest in `$PYTHON_EXE`.
+- pytest and matplotlib in `$PYTHON_EXE`.
+- `python3` on `PATH` with the `klayout` module, for the study's command benches that signoff starts.
 - The tools that `signoff run signoff/stl_cells.toml` calls, all on `PATH`: KLayout (`klayout`), Magic, netgen,
   ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenSTA (`sta`) and `patch`.
 
@@ -47,7 +48,9 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 
 ```
 make          # every view: GDS, LEF, site LEF, Liberty, Verilog and datasheets
-make test     # the project's tests, a rebuild from source, the row checks and signoff
+make test     # the project's tests, a rebuild from source, the row checks, signoff and the study in CI
+make study    # the shifter study with loads in steps of 50 fF, its plots and its list of misses
+make study-mismatch   # 30 mismatch samples a load of the shifter's energy-delay product
 ```
 
 Each step prints one line, such as `gds stl_tap` or `lib 4 corners`, and then the output of its tool. A second
@@ -56,8 +59,11 @@ that `make` may use, as `nproc` counts them. To change that, set `JOBS`, for exa
 
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
 characterises every cell again into `build/rebuilt/`, compares the static-current bench with a DC operating
-point (`make static-check`), runs `signoff run signoff/stl_cells.toml` whole and
-prints the open items. It fails when the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. signoff compares the
+point (`make static-check`), runs `signoff run signoff/stl_cells.toml` whole, runs the paper's form of the
+shifter on the study's benches, checks the study's figures against hand calculations and second runs, prints
+the study's tables and list of misses, and prints the open items. It fails when the verdict is `SIGNOFF FAIL`
+or `SIGNOFF ERROR`, or when a study check fails. The study and its results are described in
+`study/README.rst`. signoff compares the
 rebuilt views with the committed ones.
 
 | View | Where | Made by |
