@@ -171,10 +171,11 @@ are those that concern the shifter, its corners and the budgets.
      - The budgets assumed more cores than CI may have, so the Liberty and the study could run past the
        60-minute CI limit on 2 cores.
      - high
-     - The Liberty has 49 points an arc at four corners, 196 points for the shifter. The study in CI and the
-       full sweeps come with the study.
-     - ``make lib`` wrote 196 points in 8 s on 8 cores. ``make test`` times with their core counts are
-       given in each closing note.
+     - The Liberty has 49 points an arc at four corners, 196 points for the shifter. The study in CI runs
+       about 240 transients for each of the shifter, the paper's form and the kit buffer, and the bisections;
+       the 50 fF sweep and the mismatch run are make targets.
+     - ``make lib`` wrote 196 points in 6 s on 8 cores. ``make test`` on a clean clone, with the study's
+       benches in ``signoff run``, took 85 s on 8 cores and 3 min 36 s on 2 (under ``taskset -c 0,1``).
    * - T2
      - The static-current row passed only because the fast corner drives 1.0 V; a fast die at 1.32 V and
        -40 C draws over 1 uA with A held at 0.5 V.
