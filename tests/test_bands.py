@@ -298,3 +298,19 @@ def test_failed_drawing_stops_the_gds_writer(monkeypatch):
     monkeypatch.setattr(BandCell, "check", lambda self: ["metal1: planted fault"])
     with pytest.raises(SystemExit, match="planted fault"):
         gds.build("stl_lsup_x1")
+
+
+@pytest.mark.parametrize("short,fails", [(0, False), (5, True), (600, True)])
+def test_runs_just_closer_than_act_b_fail(short, fails):
+    """A second run Act.b from the first passes; 5 nm closer, or overlapping, it fails."""
+    paint = canvas()
+    paint.frame(SITES)
+    cell = BandCell(paint, circuit(), SITES)
+    cell.place(Run("nmos", [(255, "VSS"), (765, "Y")], ["MN0"], 480))
+    start = 765 + 150 + paint.rule("Act.b") + 150 - short
+    second = Run("nmos", [(start, "VSS"), (start + cell.pitch, "Y")], ["MN0"], 480)
+    if fails:
+        with pytest.raises(LayoutError, match="comes within"):
+            cell.place(second)
+    else:
+        cell.place(second)

@@ -56,6 +56,7 @@ class BandCell:
         self.rule = canvas.rule
         self.nets = {}
         self.fingers = []
+        self.runs = []
         self.pins = {}
         self.contact = self.rule("Cnt.a")
         self.wire = self.rule("M1.a")
@@ -140,6 +141,18 @@ class BandCell:
                 gap = finger.left - (x + half) if finger.left > x else (x - half) - finger.right
                 if gap < room:
                     raise LayoutError(f"{finger.device.name}: gate {gap} nm from the contact at {x}, under {room}")
+
+        # Keep runs apart, since their Activ would merge into one
+        strip = db.Region()
+        for index, finger in enumerate(placed):
+            strip.insert(db.Box(run.columns[index][0], finger.low, run.columns[index + 1][0], finger.high))
+        for index, (x, net) in enumerate(run.columns):
+            strip.insert(db.Box(x - half - enclosure, heights[index][0], x + half + enclosure, heights[index][1]))
+        space = self.rule("Act.b")
+        for other in self.runs:
+            if not (strip & other).is_empty() or not strip.separation_check(other, space).is_empty():
+                raise LayoutError(f"a run at {strip.bbox()} comes within {space} nm of another at {other.bbox()}")
+        self.runs.append(strip)
 
         # Activ, gates and contacts
         for index, finger in enumerate(placed):
