@@ -27,6 +27,16 @@ def curves(values, design, figure, corner):
     return {vin: sorted(points) for vin, points in sorted(found.items())}
 
 
+def panels(count, columns, width, height):
+    """A page of count panels in rows of columns, with the spare panels blanked."""
+    rows = -(-count // columns)
+    page, axes = plt.subplots(rows, columns, figsize=(width * columns, height * rows), squeeze=False)
+    flat = [axis for row in axes for axis in row]
+    for axis in flat[count:]:
+        axis.axis("off")
+    return page, flat[:count]
+
+
 def against_load(values, out):
     """One page a design and figure, a panel a corner, a line a swing."""
     written = []
@@ -35,13 +45,10 @@ def against_load(values, out):
         if not corners:
             continue
         for figure, label in FIGURES:
-            columns = 3
-            rows = -(-len(corners) // columns)
-            page, axes = plt.subplots(rows, columns, figsize=(4 * columns, 3.2 * rows), squeeze=False)
+            page, axes = panels(len(corners), 3, 4, 3.2)
             swings = sorted({vin for _, _, vin, _ in report.points(values, f"study_{design}_switched")})
             colours = {vin: f"C{index}" for index, vin in enumerate(swings)}
-            for index, corner in enumerate(corners):
-                axis = axes[index // columns][index % columns]
+            for axis, corner in zip(axes, corners):
                 for vin, points in curves(values, design, figure, corner).items():
                     axis.plot([load for load, _ in points], [value for _, value in points], marker=".",
                               color=colours[vin], label=f"VIN {vin:g} V")
@@ -51,8 +58,6 @@ def against_load(values, out):
                 axis.grid(True, alpha=0.3)
                 if axis.lines:
                     axis.legend(fontsize=7)
-            for index in range(len(corners), rows * columns):
-                axes[index // columns][index % columns].axis("off")
             page.suptitle(f"{words}: {label}")
             page.tight_layout()
             path = out / f"{design}_{figure}.png"
@@ -70,16 +75,11 @@ def histograms(values, out):
             groups.setdefault((corner, vin), {}).setdefault(load, []).append(value)
     written = []
     for (corner, vin), loads in sorted(groups.items()):
-        columns = 5
-        rows = -(-len(loads) // columns)
-        page, axes = plt.subplots(rows, columns, figsize=(3 * columns, 2.4 * rows), squeeze=False)
-        for index, (load, samples) in enumerate(sorted(loads.items())):
-            axis = axes[index // columns][index % columns]
+        page, axes = panels(len(loads), 5, 3, 2.4)
+        for axis, (load, samples) in zip(axes, sorted(loads.items())):
             axis.hist(samples, bins=10)
             axis.set_title(f"{load} fF, {len(samples)} samples", fontsize=8)
             axis.set_xlabel("EDP (fJ ns)", fontsize=8)
-        for index in range(len(loads), rows * columns):
-            axes[index // columns][index % columns].axis("off")
         page.suptitle(f"stl_lsup_x1 at {corner}, VIN {vin:g} V: energy-delay product over mismatch")
         page.tight_layout()
         path = out / f"lsup_edp_mismatch_{corner}_vin{vin:g}.png"

@@ -45,20 +45,20 @@ def test_missing_or_garbled_figures_fail(text, message):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(static_check.CheckError, match="no netlist"):
-        static_check.check(tmp_path / "stl_none.spice", TYPICAL, 0.5, pool=Pool(1, folder=tmp_path))
+        static_check.check(tmp_path / "stl_none.spice", TYPICAL, 0.5, folder=tmp_path)
 
 
 def test_bench_without_title_fails(tmp_path):
     bench = tmp_path / "untitled.sp"
     bench.write_text("VDD vdd 0 1.2\n.end\n")
     with pytest.raises(static_check.CheckError, match="title"):
-        static_check.bench_deck(TYPICAL, CASES / "stl_static_standin.spice", 0.5, bench)
+        run = static_check.Run.local(TYPICAL, tmp_path, [CASES / "stl_static_standin.spice"], {"vin": "0.5"})
+        static_check.bench_deck(run, bench)
 
 
 def test_static_bench_against_hand_calculation(tmp_path):
     """1.2 V over 1.2 Mohm is 1000 nA, and A at 0.5 V adds 500 nA; A at 0 adds nothing."""
-    bench, operating, faults = static_check.check(CASES / "stl_static_standin.spice", TYPICAL, 0.5,
-                                                  pool=Pool(1, folder=tmp_path))
+    bench, operating, faults = static_check.check(CASES / "stl_static_standin.spice", TYPICAL, 0.5, folder=tmp_path)
     print("bench", bench, "operating point", operating)
     assert bench["high_na"] == pytest.approx(1500, rel=1e-3)
     assert bench["low_na"] == pytest.approx(1000, rel=1e-3)

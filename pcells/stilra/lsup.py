@@ -127,9 +127,7 @@ def wires(cell, canvas, mp1_source):
         return min(box.bottom for box in boxes), max(box.top for box in boxes)
 
     # Supplies to their rails
-    for x in (column(0),):
-        cell.to_rail("VDD", x, ends("VDD", x)[0])
-    for x in (column(6), column(8), column(10), mp1_source):
+    for x in (column(0), column(6), column(8), column(10), mp1_source):
         cell.to_rail("VDD", x, ends("VDD", x)[0])
     for x in (column(3), column(5), column(6), column(8), column(10)):
         cell.to_rail("VSS", x, ends("VSS", x)[1])

@@ -10,7 +10,7 @@ for folder in (ROOT, ROOT / "pcells"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from char import setup  # noqa: E402
+from char import decks, setup  # noqa: E402
 
 GUARD_SECONDS = 300
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -40,8 +40,7 @@ class Run:
             raise BenchError(str(error)) from None
         self.params = {key[len("SIGNOFF_"):].lower(): value for key, value in environ.items()
                        if key.startswith("SIGNOFF_")}
-        plugins = setup.kit_models(corner)[2]
-        self.init = "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{path}'" for path in plugins]) + "\n"
+        self.init = decks.spiceinit(corner)
 
     @classmethod
     def local(cls, corner, folder, netlists, params):

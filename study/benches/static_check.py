@@ -1,15 +1,13 @@
 # Static-current bench against a DC operating point
 import argparse
-import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench import ROOT, BenchError, Run  # noqa: E402
+from bench import figures as printed  # noqa: E402
 
-from char import decks, setup  # noqa: E402
-from char.run import Pool, RunError  # noqa: E402
+from char import setup  # noqa: E402
 
 BENCH = ROOT / "study" / "benches" / "lsup_static.sp"
 BUILD = ROOT / "build" / "static_check"
@@ -21,30 +19,20 @@ class CheckError(Exception):
     pass
 
 
-def frame(corner, netlist, vin):
-    """What signoff puts around a bench: models, temperature, parameters and the cell."""
-    library, section, _ = setup.kit_models(corner)
-    return [
-        f".option seed=1 {setup.spice_options()}",
-        f".lib {library} {section}",
-        f".include {netlist}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} vin={vin:g}",
-    ]
-
-
-def bench_deck(corner, netlist, vin, bench=BENCH):
+def bench_deck(run, bench=BENCH):
+    """The bench with the corner's header and the netlist, as signoff places them."""
     try:
-        lines = Path(bench).read_text().splitlines()
+        return run.compose(Path(bench).read_text())
     except OSError as error:
         raise CheckError(f"cannot read {bench}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("*"):
-        raise CheckError(f"{bench} has no title line")
-    return "\n".join(lines[:1] + frame(corner, netlist, vin) + lines[1:]) + "\n"
+    except BenchError as error:
+        raise CheckError(f"{bench}: {error}") from None
 
 
-def operating_deck(corner, netlist, vin, cell):
-    lines = [f"* {cell} supply current at DC"] + frame(corner, netlist, vin) + [
+def operating_deck(run, cell):
+    lines = [f"* {cell} supply current at DC", f".include {run.header}"]
+    lines += [f".include {path}" for path in run.netlists]
+    lines += [
         "VDD vdd 0 {vdd}",
         "VA a 0 {vin}",
         f"X1 a y vdd 0 {cell}",
@@ -64,17 +52,14 @@ def operating_deck(corner, netlist, vin, cell):
 
 def figures(text, names=FIGURES):
     """Each name printed exactly once as 'name = number'."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"^\s*(\w+)\s*=\s*({decks.NUMBER})\s*$", line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise CheckError(f"{match.group(1)} is printed twice")
-            found[match.group(1)] = float(match.group(2))
+    try:
+        found = printed(text)
+    except BenchError as error:
+        raise CheckError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise CheckError(f"ngspice printed no {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in names}
 
 
 def compare(bench, operating, tolerance=TOLERANCE):
@@ -87,15 +72,17 @@ def compare(bench, operating, tolerance=TOLERANCE):
     return faults
 
 
-def check(netlist, corner, vin, cell="stl_lsup_x1", pool=None):
+def check(netlist, corner, vin, cell="stl_lsup_x1", folder=BUILD):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CheckError(f"no netlist {netlist}")
-    pool = pool or Pool(2, folder=BUILD)
-    init = decks.spiceinit(corner)
     tag = f"{corner.name}_vin{vin:g}"
-    bench = figures(pool.run(f"bench_{tag}", bench_deck(corner, netlist, vin), init))
-    operating = figures(pool.run(f"op_{tag}", operating_deck(corner, netlist, vin, cell), init))
+    try:
+        run = Run.local(corner, Path(folder) / tag, [netlist], {"vin": f"{vin:g}"})
+        bench = figures(run.simulate("bench", bench_deck(run)))
+        operating = figures(run.simulate("op", operating_deck(run, cell)))
+    except BenchError as error:
+        raise CheckError(str(error)) from None
     return bench, operating, compare(bench, operating)
 
 
@@ -108,7 +95,7 @@ def main(argv=None):
     try:
         corner = setup.corner(args.corner)
         bench, operating, faults = check(args.netlist, corner, args.vin)
-    except (CheckError, RunError, setup.SetupError) as error:
+    except (CheckError, setup.SetupError) as error:
         print(f"static check failed: {error}")
         return 1
     for name in FIGURES:
