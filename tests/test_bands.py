@@ -3,10 +3,11 @@ import klayout.db as db
 import pytest
 
 import stilra
-from stilra import cdl, gds
+from stilra import cdl, gds, lslat
 from stilra.bands import MAX_SITES, BandCell, LayoutError, Run
 from stilra.kit import Canvas
 from tech import stl_taps
+from conftest import ROOT
 
 INVERTER = """.SUBCKT stl_testinv A Y VDD VSS
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
@@ -291,6 +292,22 @@ def test_shifter_within_its_width_goal():
     sites = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width() // 480
     print("stl_lsup_x1:", sites, "sites")
     assert sites <= 16
+
+
+def test_latch_within_its_width_goal():
+    layout = gds.build("stl_lslat_x1")
+    sites = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width() // 480
+    print("stl_lslat_x1:", sites, "sites")
+    assert sites <= 28
+
+
+def test_latch_drawing_fails_on_a_missing_device(tmp_path):
+    """A CDL without MPD1 cannot be drawn."""
+    text = (ROOT / "cells" / "stl_lslat_x1" / "stl_lslat_x1.cdl").read_text()
+    path = tmp_path / "stl_lslat_x1.cdl"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("MPD1 ")) + "\n")
+    with pytest.raises(cdl.CdlError, match="no device MPD1"):
+        lslat.draw(canvas(), cdl.read(path, "stl_lslat_x1"))
 
 
 def test_failed_drawing_stops_the_gds_writer(monkeypatch):

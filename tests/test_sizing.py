@@ -327,3 +327,41 @@ def test_garbled_extracted_netlist_fails(tmp_path, text, message):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(run.RunError, match="missing netlist"):
         run.read_form(tmp_path / "stl_none.spice")
+
+
+# Latch forms: the hold verdict and the form reader
+from study.sizing import latch  # noqa: E402
+
+
+@pytest.mark.parametrize("level,rising,kept", [
+    (0.119, True, True), (0.121, True, False), (-0.121, True, False),
+    (1.081, False, True), (1.079, False, False),
+])
+def test_latch_hold_verdict_at_the_band(level, rising, kept):
+    """10 % of 1.2 V: a rising D is held below 0.12 V, a falling one above 1.08 V."""
+    assert latch.kept(f"q_end = {level}\nhold deck end\n", VDD, rising) is kept
+
+
+@pytest.mark.parametrize("text,message", [
+    ("q_end = 0.0\n", "ends before"),
+    ("hold deck end\n", "printed no q_end"),
+    ("q_end = 0.0\nq_end = 0.1\nhold deck end\n", "printed twice"),
+])
+def test_latch_hold_missing_or_garbled_output_fails(text, message):
+    with pytest.raises(latch.BenchError, match=message):
+        latch.kept(text, VDD, True)
+
+
+def test_latch_form_needs_its_pins(tmp_path):
+    with pytest.raises(latch.FormError, match="not D EN Q VDD VSS"):
+        latch.netlist("shifter", ROOT / "cells" / "stl_lsup_x1" / "stl_lsup_x1.cdl", tmp_path)
+
+
+def test_latch_form_needs_its_file(tmp_path):
+    with pytest.raises(latch.FormError, match="cannot read"):
+        latch.netlist("none", tmp_path / "stl_none.cdl", tmp_path)
+
+
+def test_latch_forms_take_the_cell_name(tmp_path):
+    text = latch.netlist("d1", latch.FORMS["d1"], tmp_path).read_text()
+    assert text.startswith(".SUBCKT stl_lslat_x1 D EN Q VDD VSS") and text.count("sg13_lv_") == 24

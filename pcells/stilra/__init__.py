@@ -12,7 +12,7 @@ FAILURES = []
 
 import klayout.db as db  # noqa: E402
 
-from . import lsup, tap  # noqa: E402
+from . import lslat, lsup, tap  # noqa: E402
 from .functions import pin_direction  # noqa: E402,F401
 
 LIBRARY = "Stilra"
@@ -21,6 +21,7 @@ LIBRARY = "Stilra"
 CELLS = {
     "stl_tap": (tap.Tap, {"sites": 1}),
     "stl_lsup_x1": (lsup.Lsup, {"drive": 1}),
+    "stl_lslat_x1": (lslat.Lslat, {}),
 }
 
 
