@@ -8,7 +8,7 @@ export PDK_ROOT
 # cleared for the count.
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-CELLS := stl_tap stl_lsup_x1
+CELLS := stl_tap stl_lsup_x1 stl_lslat_x1
 TAPS := stl_tap
 CORNERS := typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -24,7 +24,7 @@ REBUILT := build/rebuilt
 
 # Study benches of stl_lsup_x1 and the kit buffer; CI runs them in steps of 100 fF within signoff run
 STUDY_LOADED := study_lsup study_buf
-STUDY_OTHERS := lsup_static study_buf_static study_drive lowest_lsup lowest_buf
+STUDY_OTHERS := lsup_static study_buf_static study_drive lowest_lsup lowest_buf lowest_lslat
 STUDY_TABLES := build/signoff/study/spec/values.csv build/signoff/study_others/spec/values.csv
 STUDY_LOADS := $(shell seq -s, -f %gf 50 50 950)
 STUDY := $(wildcard study/*.py) $(wildcard study/benches/*) study/reference/stl_lsup_paper.cdl
@@ -86,10 +86,16 @@ check: $(GDS)
 	@echo "check $(words $(GDS)) cells against the row"
 	@$(PYTHON) tech/stl_checks.py $(GDS)
 
-# Compare the static-current bench with a DC operating point of the extracted netlist
-static-check: build/extracted/stl_lsup_x1.spice
+# Compare the static-current benches with DC operating points of the extracted netlists, the latch's capture
+# delay with two plain writes, and its hold at VIN 1.0 V with a second search
+static-check: build/extracted/stl_lsup_x1.spice build/extracted/stl_lslat_x1.spice
 	@echo "static-check stl_lsup_x1"
 	@$(PYTHON) study/benches/static_check.py build/extracted/stl_lsup_x1.spice
+	@echo "static-check stl_lslat_x1"
+	@$(PYTHON) study/benches/static_check.py build/extracted/stl_lslat_x1.spice --cell stl_lslat_x1
+	@echo "hold-check stl_lslat_x1"
+	@$(PYTHON) study/benches/static_check.py build/extracted/stl_lslat_x1.spice --corner slow_1p08V_m40C \
+		--hold lib/stl_slow_1p08V_m40C.lib
 
 pytest:
 	@echo "pytest tests"

@@ -37,17 +37,18 @@ def characterise(args):
         cell, corner = task
         if entries[cell].get("kind") == "tap":
             return task, measure.CellResult(cell, corner), None
-        netlist = Path(args.netlists) / f"{cell}.spice"
+        netlist = Path(args.netlists).resolve() / f"{cell}.spice"
         try:
             result = measure.characterise(pool, cell, entries[cell], corner, netlist)
         except (RunError, setup.SetupError, measure.decks.DeckError) as error:
             return task, None, str(error)
-        print(f"  {cell} at {corner.name}: {result.points} points")
+        parts = ", ".join(f"{count} for {part}" for part, count in result.counts.items() if count)
+        print(f"  {cell} at {corner.name}: {result.transients} transients" + f" ({parts})" * bool(parts))
         return task, result, None
 
     outcomes = pool.map(job, [(cell, corner) for corner in corners for cell in cells])
     failed = 0
-    points = 0
+    transients = 0
     for corner in corners:
         errors = [error for (cell, at), _, error in outcomes if at == corner and error]
         if errors:
@@ -56,14 +57,15 @@ def characterise(args):
                 print(f"FAIL {corner.name}: {error}")
             continue
         results = [result for (cell, at), result, _ in outcomes if at == corner]
-        points += sum(result.points for result in results)
+        transients += sum(result.transients for result in results)
         areas = {cell: width * height for cell in cells for width, height in [lef_size(cell)]}
         text = liberty.library_text(corner, results, entries, areas, GENERATOR)
         target = Path(args.out) / f"stl_{corner.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
         print(f"wrote {target}")
-    print(f"{points} points in {time.time() - started:.0f} s; {len(corners) - failed} corners written, {failed} failed")
+    print(f"{transients} transients in {time.time() - started:.0f} s; {len(corners) - failed} corners written, "
+          f"{failed} failed")
     return 1 if failed else 0
 
 

@@ -1,5 +1,7 @@
 # Datasheet writer
 from . import libparse
+from .latch import CONSTRAINT_SLEWS, GLITCH, HOLD_VIN, PUSH_OUT
+from .liberty import HOLD_AT_VIN
 from .setup import LOADS, SLEWS
 
 POINTS = ((0, 0), (3, 3), (6, 6))
@@ -52,7 +54,7 @@ def page(name, entry, libraries, lef_size, generator, run_note, others=(), tap_u
         name,
         "=" * len(name),
         "",
-        f"{entry.get('about', '').capitalize()}.",
+        f"{entry.get('about', '')[:1].upper()}{entry.get('about', '')[1:]}.",
         "",
         "Pins",
         "----",
@@ -79,7 +81,9 @@ def page(name, entry, libraries, lef_size, generator, run_note, others=(), tap_u
             for corner, _ in libraries]
     lines += table(["Corner", "Process", "VDD", "Temperature", "VIN"], rows)
 
-    if outputs:
+    if entry.get("latch"):
+        lines += latch_sections(name, entry, libraries, run_note)
+    elif outputs:
         lines += ["Timing", "------", "",
                   f"The figures are read from the Liberty files, which {run_note}. Delay runs from 50 % of the "
                   "input's own swing to 50 % of VDD, and transition from 20 % to 80 %.", ""]
@@ -141,7 +145,9 @@ def page(name, entry, libraries, lef_size, generator, run_note, others=(), tap_u
               "gives figures that no simulation supports.", ""]
     if low_swing:
         vins = sorted({corner.vin for corner, _ in libraries})
-        lines += [f"The low-swing input {', '.join(low_swing)} is characterised only at the VIN of each corner "
+        several = len(low_swing) > 1
+        lines += [f"The low-swing input{'s' * several} {listing(low_swing)} {'are' if several else 'is'} characterised "
+                  "only at the VIN of each corner "
                   f"({listing(f'{vin:.1f} V' for vin in vins)}). A lower swing gives a longer delay, and a "
                   "swing below the lowest working VIN does not switch the cell at all. A cold slow die is the "
                   "slowest case for a low-swing input, because at ss and -40 C an sg13_lv_nmos with its gate at "
@@ -149,3 +155,120 @@ def page(name, entry, libraries, lef_size, generator, run_note, others=(), tap_u
                   "slow_1p08V_m40C and not with slow_1p08V_125C. The full-swing results over corners and swings "
                   f"are given in cells/{name}/README.rst.", ""]
     return "\n".join(lines)
+
+
+def timing_group(cell, pin, related, kind):
+    for group in cell.one("pin", pin).find("timing"):
+        if group.attributes.get("related_pin") == related and group.attributes.get("timing_type") == kind:
+            return group
+    raise libparse.LibertyError(f"{cell.names[0]} has no {kind} of {pin} to {related}")
+
+
+def leakage_current(cell, corner, when):
+    """Supply current in nA of one leakage state."""
+    for group in cell.find("leakage_power"):
+        if group.attributes.get("when") == when:
+            return float(group.attributes["value"]) / corner.vdd / 1000
+    raise libparse.LibertyError(f"{cell.names[0]} has no leakage state {when}")
+
+
+def latch_sections(name, entry, libraries, run_note):
+    latch = entry["latch"]
+    data, enable = latch["data_in"], latch["enable"]
+    output = next(pin["name"] for pin in entry["pins"] if pin["direction"] == "output")
+    inputs = [pin["name"] for pin in entry["pins"] if pin["direction"] == "input"]
+    slews = [f"{slew * 1000:g} ps" for slew in CONSTRAINT_SLEWS]
+    lines = ["Operation", "---------", "",
+             f"The latch is transparent while {enable} is 1, so {output} follows {data}. When {enable} falls the "
+             f"latch stores the value of {data}, and {output} holds it while {enable} is 0. Both inputs swing from "
+             f"0 V to VIN, and {output} swings from 0 V to VDD.", ""]
+
+    # Delays
+    lines += ["Timing", "------", "",
+              f"The figures are read from the Liberty files, which {run_note}. Delay runs from 50 % of the "
+              f"input's own swing to 50 % of VDD, and transition from 20 % to 80 %. {data} to {output} is "
+              f"measured with {enable} held at VIN. {enable} to {output} is measured on the rising edge of "
+              f"{enable}, with {output} rising from a stored 0 and falling from a stored 1.", ""]
+    rows = []
+    for corner, library in libraries:
+        cell = library.one("cell", name)
+        for related, kind in ((data, "combinational"), (enable, "rising_edge")):
+            group = timing_group(cell, output, related, kind)
+            tables = {key: libparse.matrix(group.one(key)) for key in TIMING}
+            for i, j in POINTS:
+                rows.append([corner.name, f"{related} to {output}", f"{SLEWS[i] * 1000:g} ps, {LOADS[j] * 1000:g} fF"]
+                            + [f"{tables[key][i][j] * 1000:.0f} ps" for key in TIMING])
+    lines += table(["Corner", "Arc", "Input slew, load", "Rise delay", "Fall delay", "Rise transition",
+                    "Fall transition"], rows)
+    lines += [f"The tables end at max_transition {SLEWS[-1] * 1000:g} ps on {listing(inputs)} and max_capacitance "
+              f"{LOADS[-1] * 1000:g} fF on {output}, at every corner.", ""]
+
+    # Setup and hold
+    lines += ["Setup and hold", "--------------", "",
+              f"Setup and hold are given against the falling edge of {enable}, from 50 % of VIN on {enable} to "
+              f"50 % of VIN on {data}. The setup time is the least time by which {data} must change before "
+              f"{enable} falls so that {output} takes the new value with its {data} to {output} delay at most "
+              f"{PUSH_OUT * 100:.0f} % longer than with {data} early. The hold time is the least time by which "
+              f"{data} must stay after {enable} falls so that {output} keeps the old value and never moves more "
+              f"than {GLITCH * 100:.0f} % of VDD off its rail. A negative setup time means that {data} may still "
+              f"change after {enable} falls, and a negative hold time that it may change before. Each table "
+              "holds at the corner's own VIN and a load of 1 fF, and the rows below give its entries for the "
+              "three slews of each pin.", ""]
+    for corner, library in libraries:
+        cell = library.one("cell", name)
+        setup = timing_group(cell, data, enable, "setup_falling")
+        hold = timing_group(cell, data, enable, "hold_falling")
+        tables = [libparse.matrix(group.one(f"{edge}_constraint")) for group in (setup, hold)
+                  for edge in ("rise", "fall")]
+        lines += [f"{corner.name} at VIN {corner.vin:.1f} V:", ""]
+        rows = [[slews[i], slews[j]] + [f"{values[i][j]:.2f} ns" for values in tables]
+                for i in range(len(slews)) for j in range(len(slews))]
+        lines += table([f"{data} slew", f"{enable} slew", f"Setup, {data} rising", f"Setup, {data} falling",
+                        f"Hold, {data} rising", f"Hold, {data} falling"], rows)
+
+    # Hold at the highest VIN
+    lines += [f"The hold for a rising {data} grows with VIN, because the latch closes only when the {enable} "
+              f"stage's slow edge has passed, while a rising {data} takes the fast edge of its own stage. Each "
+              f"corner's tables hold only at its own VIN. The table below compares the first entry of the hold "
+              f"for a rising {data} ({slews[0]} on both pins) at that VIN with the same entry at "
+              f"VIN {HOLD_VIN:.1f} V, which the Liberty files give as the cell attribute {HOLD_AT_VIN}.", ""]
+    rows = []
+    for corner, library in libraries:
+        cell = library.one("cell", name)
+        own = libparse.matrix(timing_group(cell, data, enable, "hold_falling").one("rise_constraint"))[0][0]
+        raised = float(cell.attributes[HOLD_AT_VIN])
+        rows.append([corner.name, f"{corner.vin:.1f} V", f"{own:.2f} ns", f"{raised:.2f} ns",
+                     f"{raised - own:+.2f} ns"])
+    lines += table(["Corner", "Tables at VIN", "Hold there", f"Hold at VIN {HOLD_VIN:.1f} V", "Longer by"], rows)
+
+    # Pulse width
+    lines += [f"The narrowest {enable} pulse, between its 50 % points, writes either value and keeps it. A pulse "
+              "is never given as narrower than its own edges.", ""]
+    rows = []
+    for corner, library in libraries:
+        cell = library.one("cell", name)
+        widths = libparse.matrix(timing_group(cell, enable, enable, "min_pulse_width").one("rise_constraint"))[0]
+        rows.append([corner.name] + [f"{width:.2f} ns" for width in widths])
+    lines += table(["Corner"] + [f"{enable} slew {slew}" for slew in slews], rows)
+
+    # Power
+    states = [(f"!{data}&!{enable}", f"{data} at 0, {enable} at 0"), (f"{data}&!{enable}", f"{data} at VIN, {enable} at 0"),
+              (f"!{data}&{enable}", f"{data} at 0, {enable} at VIN"), (f"{data}&{enable}", f"{data} at VIN, {enable} at VIN")]
+    lines += ["Power", "-----", "",
+              f"Static current is the supply current of each Liberty leakage state. With {enable} at 0 it is the "
+              f"mean of the currents with 0 and with 1 stored. Switching energy is the sum of the rise and fall "
+              f"internal energy of {output} at {SLEWS[ENERGY_POINT[0]] * 1000:g} ps and "
+              f"{LOADS[ENERGY_POINT[1]] * 1000:g} fF, less the standing current over each edge's window and, on "
+              "the rising output, less the C V2 that charges the load.", ""]
+    rows = []
+    for corner, library in libraries:
+        cell = library.one("cell", name)
+        capacitances = ", ".join(f"{pin} {float(cell.one('pin', pin).attributes['capacitance']) * 1000:.2f} fF"
+                                 for pin in inputs)
+        row = [corner.name, capacitances]
+        row += [f"{leakage_current(cell, corner, when):.3g} nA" for when, _ in states]
+        row.append(", ".join(f"{energy:.1f} fJ from {related}" for related, energy in switching_energy(cell, output)))
+        rows.append(row)
+    lines += table(["Corner", "Pin capacitance"] + [f"Static current, {text}" for _, text in states]
+                   + [f"Switching energy, {output}"], rows)
+    return lines

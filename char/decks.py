@@ -1,5 +1,6 @@
 # ngspice decks and their output
 import re
+from dataclasses import dataclass, field
 
 from .setup import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, kit_models, spice_options
 
@@ -46,14 +47,16 @@ def window(slew_ns, load_pf, scale=1.0):
     return scale * (12.0 + 15.0 * load_pf + 2 * slew_ns / (SLEW_HIGH - SLEW_LOW))
 
 
-def arc_deck(cell, netlist, pins, corner, related, output, related_swing, output_sense, points):
+def arc_deck(cell, netlist, pins, corner, related, output, related_swing, output_sense, points, held=None):
     """One transient a point: the related pin rises, holds, falls and holds; output loaded by CL.
 
-    points is a list of (i, j, slew_ns, load_pf, scale). ngspice takes its own steps, at most a
-    twentieth of an edge's window, under the tolerances of the sign-off configuration."""
+    points is a list of (i, j, slew_ns, load_pf, scale), and held gives the volts of any other input.
+    ngspice takes its own steps, at most a twentieth of an edge's window, under the tolerances of the
+    sign-off configuration."""
     nodes = {pin: pin.lower() for pin in pins}
     nodes.update({"VDD": "vdd", "VSS": "vss"})
     lines = header(f"{cell} {related} to {output} at {corner.name}", corner, netlist)
+    lines += [f"V{pin} {nodes[pin]} 0 {volts:g}" for pin, volts in (held or {}).items()]
     lines += [
         f"V{related} {nodes[related]} 0 PULSE(0 {related_swing:g} 0.1n 0.1n 0.1n 1n 4n)",
         instance(cell, pins, nodes),
@@ -152,3 +155,102 @@ def parse(text, expected, count):
     if len(points) != count:
         raise DeckError(f"ngspice reported {len(points)} of {count} points")
     return points
+
+
+def pwl(level, events):
+    """PWL pairs in seconds from a starting level and (middle_ns, ramp_ns, volts) events in time order."""
+    pairs, last = [(0.0, level)], 0.0
+    for middle, ramp, volts in events:
+        start, end = middle - ramp / 2, middle + ramp / 2
+        if start <= last:
+            raise DeckError(f"input edges overlap at {middle:g} ns")
+        pairs += [(start, level), (end, volts)]
+        level, last = volts, end
+    return " ".join(f"{time * 1e-9:.9g} {volts:.6g}" for time, volts in pairs)
+
+
+@dataclass
+class Run:
+    """One transient of a sequence deck: PWL text a source, load in pF, stop and largest step in ns, the
+    measure lines that follow it, and the file to which wrnodev writes the last node voltages, if any."""
+    key: tuple
+    waves: dict
+    load: float
+    stop: float
+    step: float
+    measures: list = field(default_factory=list)
+    nodes: str = ""
+
+
+def sequence_deck(cell, netlist, pins, corner, title, output, runs):
+    """One transient a run, each with its own input waves, load and measures."""
+    nodes = {pin: pin.lower() for pin in pins}
+    nodes.update({"VDD": "vdd", "VSS": "vss"})
+    lines = header(f"{cell} {title} at {corner.name}", corner, netlist)
+    lines += [f"V{pin} {nodes[pin]} 0 PWL(0 0 1 0)" for pin in runs[0].waves]
+    lines += [instance(cell, pins, nodes), f"CL {nodes[output]} 0 1f", ".control"]
+    for run in runs:
+        lines.append(f"echo {MARK} {run.key[0]} {run.key[1]}")
+        lines.append(f"alter cl = {run.load * 1e-12:.6e}")
+        lines += [f"alter @v{pin.lower()}[pwl] = [ {wave} ]" for pin, wave in run.waves.items()]
+        lines.append(f"tran {run.step / 10:.6g}n {run.stop:.6g}n 0 {run.step:.6g}n")
+        lines += [f"meas tran {line}" for line in run.measures]
+        if run.nodes:
+            lines.append(f"wrnodev {run.nodes}")
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_deck(cell, netlist, pins, corner, states, guesses, output):
+    """One operating point of every state at once. Each instance starts from the node voltages that wrnodev
+    wrote at the end of the transient that set its stored value, as sign-off's leakage check does.
+
+    states is a list of dicts pin -> volts; guesses holds the wrnodev text of each state or ''."""
+    ports = {pin: pin.lower() for pin in pins}
+    lines = header(f"{cell} held states at {corner.name}", corner, netlist)
+
+    # Allow Newton more iterations from the nodesets, because the gmin stepping that follows a failed start
+    # loses the stored value
+    lines.append(".option itl1=1000")
+    for index, (state, guess) in enumerate(zip(states, guesses)):
+        nodes = {pin: f"s{index}_{name}" for pin, name in ports.items()}
+        nodes["VSS"] = "vss"
+        lines.append(f"VDD{index} {nodes['VDD']} 0 {{vdd}}")
+        lines += [f"V{pin}{index} {nodes[pin]} 0 {volts:g}" for pin, volts in state.items()]
+        lines.append(f"XS{index} {' '.join(nodes[pin] for pin in pins)} {cell}")
+        outside = {ports[pin]: nodes[pin] for pin in pins if pin not in state and pin not in ("VDD", "VSS")}
+        for name, volts in re.findall(r"^\.ic v\(([^)\s]+)\)\s*=\s*(\S+)", guess, re.M):
+            if name.startswith("xdut."):
+                lines.append(f".nodeset v(xs{index}.{name[5:]})={volts}")
+            elif name in outside:
+                lines.append(f".nodeset v({outside[name]})={volts}")
+    lines += [".control", "op"]
+    for index in range(len(states)):
+        lines += [f"echo {MARK} {index} 0", f"let supply = -i(vdd{index})", f"let level = v(s{index}_{output.lower()})",
+                  "print supply", "print level"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def closing_deck(cell, netlist, pins, corner, data, enable, states, output, steps=100):
+    """Operating points reached by continuation: one DC sweep opens the latch with D at the stored level,
+    lowers EN to 0 and then moves D to its own level, each point starting from the one before.
+
+    states is a list of (stored volts, D volts)."""
+    ports = {pin: pin.lower() for pin in pins}
+    lines = header(f"{cell} closing sweep at {corner.name}", corner, netlist)
+    lines.append("VSWEEP sweep 0 0")
+    for index, (stored, level) in enumerate(states):
+        nodes = {pin: f"s{index}_{name}" for pin, name in ports.items()}
+        nodes["VSS"] = "vss"
+        lines += [f"VDD{index} {nodes['VDD']} 0 {{vdd}}",
+                  f"B{enable}{index} {nodes[enable]} 0 V = {corner.vin:g} * max(0, min(1, 1 - v(sweep)))",
+                  f"B{data}{index} {nodes[data]} 0 V = {stored:g} + {level - stored:g} * max(0, min(1, v(sweep) - 1))",
+                  f"XS{index} {' '.join(nodes[pin] for pin in pins)} {cell}"]
+    lines += [".control", f"dc vsweep 0 2 {2 / steps:g}", "let last = length(v(sweep)) - 1"]
+    for index in range(len(states)):
+        lines += [f"echo {MARK} {index} 0", f"let supply = -i(vdd{index})[last]",
+                  f"let level = v(s{index}_{output.lower()})[last]", "print supply", "print level"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

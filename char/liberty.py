@@ -1,19 +1,25 @@
 # Liberty writer
+from .latch import CONSTRAINT_SLEWS, HOLD_VIN
 from .setup import DELAY_SHARE, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS
 
 TEMPLATE = "delay_7x7"
 POWER = "energy_7x7"
+CONSTRAINT = "constraint_3x3"
+PULSE = "pulse_3"
+PASSIVE = "energy_7"
+HOLD_AT_VIN = "hold_rise_at_vin_1v0"
 
 
 def numbers(values, digits=6):
     return ", ".join(f"{value:.{digits}g}" for value in values)
 
 
-def table(name, template, rows, indent):
+def table(name, template, rows, indent, first=SLEWS, second=LOADS):
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{"]
-    lines.append(f'{pad}  index_1 ("{numbers(SLEWS)}");')
-    lines.append(f'{pad}  index_2 ("{numbers(LOADS)}");')
+    lines.append(f'{pad}  index_1 ("{numbers(first)}");')
+    if second:
+        lines.append(f'{pad}  index_2 ("{numbers(second)}");')
     lines.append(f"{pad}  values ( \\")
     for index, row in enumerate(rows):
         end = ", \\" if index < len(rows) - 1 else " \\"
@@ -32,17 +38,26 @@ def cell_text(result, entry, area):
     if entry.get("kind") == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;", "  }"]
         return lines
+    latch = entry.get("latch")
+    if result.hold_at_vin:
+        lines.append(f"    {HOLD_AT_VIN} : {result.hold_at_vin[HOLD_VIN]:.6g};")
     if result.leakage:
         mean = sum(value for _, value in result.leakage) / len(result.leakage)
         lines.append(f"    cell_leakage_power : {mean:.6g};")
         for state, value in result.leakage:
-            lines += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {value:.6g};", "    }"]
+            lines += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {value:.6g};"]
+            if latch and not state[latch["enable"]]:
+                zero, one = result.stored[state[latch["data_in"]]]
+                lines.append(f"      /* mean of {zero:.6g} with 0 stored and {one:.6g} with 1 stored */")
+            lines.append("    }")
     if entry.get("dont_use"):
         lines.append("    dont_use : true;")
     for pin in entry.get("pins", []):
         name = pin["name"]
         lines.append(f"    pin ({name}) {{")
         if pin["direction"] == "input":
+            if latch and name == latch["enable"]:
+                lines.append("      clock : true;")
             lines.append("      direction : input;")
             if pin.get("swing") == "low":
                 lines.append("      input_signal_level : VIN;")
@@ -51,6 +66,17 @@ def cell_text(result, entry, area):
             lines.append(f"      rise_capacitance : {capacitance['rise']:.6g};")
             lines.append(f"      fall_capacitance : {capacitance['fall']:.6g};")
             lines.append(f"      max_transition : {SLEWS[-1]:g};")
+            if latch and name == latch["data_in"]:
+                lines += constraint_text(result, latch["enable"])
+            if latch and name == latch["enable"] and result.pulse:
+                lines += ["      timing () {", f'        related_pin : "{name}";', "        timing_type : min_pulse_width;"]
+                lines += table("rise_constraint", PULSE, [result.pulse], 8, CONSTRAINT_SLEWS, None)
+                lines.append("      }")
+            for group_when, rise, fall in result.input_power.get(name, []):
+                lines += ["      internal_power () {", f'        when : "{group_when}";']
+                lines += table("rise_power", PASSIVE, [rise], 8, SLEWS, None)
+                lines += table("fall_power", PASSIVE, [fall], 8, SLEWS, None)
+                lines.append("      }")
         else:
             lines.append("      direction : output;")
             lines.append(f'      function : "{pin["function"]}";')
@@ -59,7 +85,7 @@ def cell_text(result, entry, area):
                 if arc.output != name:
                     continue
                 lines += ["      timing () {", f'        related_pin : "{arc.related}";',
-                          f"        timing_sense : {arc.sense}_unate;", "        timing_type : combinational;"]
+                          f"        timing_sense : {arc.sense}_unate;", f"        timing_type : {arc.kind};"]
                 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     lines += table(key, TEMPLATE, arc.tables[key], 8)
                 lines.append("      }")
@@ -68,7 +94,23 @@ def cell_text(result, entry, area):
                     lines += table(key, POWER, arc.tables[key], 8)
                 lines.append("      }")
         lines.append("    }")
+    if latch:
+        lines += [f"    latch ({latch['state']}, {latch['inverted']}) {{", f'      enable : "{latch["enable"]}";',
+                  f'      data_in : "{latch["data_in"]}";', "    }"]
     lines.append("  }")
+    return lines
+
+
+def constraint_text(result, related):
+    lines = []
+    for kind in ("hold", "setup"):
+        if (kind, "rise") not in result.constraints:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind}_falling;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_constraint", CONSTRAINT, result.constraints[kind, edge], 8, CONSTRAINT_SLEWS,
+                           CONSTRAINT_SLEWS)
+        lines.append("      }")
     return lines
 
 
@@ -117,6 +159,26 @@ def library_text(corner, results, entries, areas, generator):
         f'    index_2 ("{numbers(LOADS)}");',
         "  }",
     ]
+    if any(result.constraints for result in results):
+        lines += [
+            f"  lu_table_template ({CONSTRAINT}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{numbers(CONSTRAINT_SLEWS)}");',
+            f'    index_2 ("{numbers(CONSTRAINT_SLEWS)}");',
+            "  }",
+            f"  lu_table_template ({PULSE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{numbers(CONSTRAINT_SLEWS)}");',
+            "  }",
+            f"  power_lut_template ({PASSIVE}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{numbers(SLEWS)}");',
+            "  }",
+        ]
+    if any(result.hold_at_vin for result in results):
+        lines += ["  /* First hold_falling rise_constraint entry with D and EN driven at VIN = 1.0 V, in ns */",
+                  f"  define ({HOLD_AT_VIN}, cell, float);"]
     for result in results:
         lines += cell_text(result, entries[result.name], areas[result.name])
     lines.append("}")

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks
+from . import decks, latch
 from .run import RunError
 from .setup import LOADS, SLEWS, SetupError
 
@@ -18,6 +18,7 @@ class Arc:
     output: str
     sense: str
     tables: dict = field(default_factory=dict)
+    kind: str = "combinational"
 
 
 @dataclass
@@ -27,7 +28,13 @@ class CellResult:
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
-    points: int = 0
+    transients: int = 0
+    constraints: dict = field(default_factory=dict)
+    pulse: list = field(default_factory=list)
+    input_power: dict = field(default_factory=dict)
+    stored: dict = field(default_factory=dict)
+    hold_at_vin: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
 
 
 def netlist_pins(path, cell):
@@ -66,17 +73,17 @@ def sense(function, related, inputs):
     return seen.pop() if len(seen) == 1 else "non"
 
 
-def arc_points(pool, cell, netlist, pins, corner, related, output, swing, arc_sense):
+def arc_points(pool, cell, corner, name, build):
     """Run every grid point until both its edges settle inside their windows, within a bounded number
-    of runs, each with a longer window for the points that did not."""
+    of runs, each with a longer window for the points that did not. build(rows) gives the deck of the
+    pending points. Returns the points and the number of transients run."""
     points = {(i, j): (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
     scale = {point: 1.0 for point in points}
-    pending, found = sorted(points), {}
+    pending, found, transients = sorted(points), {}, 0
     for attempt in range(ATTEMPTS):
         rows = [(i, j, *points[(i, j)], scale[(i, j)]) for i, j in pending]
-        deck = decks.arc_deck(cell, netlist, pins, corner, related, output, swing, arc_sense, rows)
-        name = f"{cell}_{related}_{output}_{corner.name}_{attempt}"
-        text = pool.run(name, deck, decks.spiceinit(corner))
+        text = pool.run(f"{cell}_{name}_{corner.name}_{attempt}", build(rows), decks.spiceinit(corner))
+        transients += len(rows)
         parsed = decks.parse(text, decks.ARC_MEASURES, len(pending))
         missing = []
         for point in pending:
@@ -88,10 +95,10 @@ def arc_points(pool, cell, netlist, pins, corner, related, output, swing, arc_se
                 scale[point] *= 3
                 missing.append(point)
         if not missing:
-            return found
+            return found, transients
         pending = missing
     where = ", ".join(f"slew {points[point][0]} ns load {points[point][1]} pF" for point in pending[:3])
-    raise RunError(f"{cell} {related} to {output} at {corner.name}: {len(pending)} points unsettled after "
+    raise RunError(f"{cell} {name.replace('_', ' to ')} at {corner.name}: {len(pending)} points unsettled after "
                    f"{ATTEMPTS} runs ({where})")
 
 
@@ -137,6 +144,8 @@ def leakage(pool, cell, netlist, pins, corner, inputs, swings):
 
 
 def characterise(pool, cell, entry, corner, netlist):
+    if entry.get("kind") == "latch":
+        return latch.characterise(pool, cell, entry, corner, netlist)
     pins = netlist_pins(netlist, cell)
     inputs = [pin["name"] for pin in entry.get("pins", []) if pin["direction"] == "input"]
     outputs = [pin for pin in entry.get("pins", []) if pin["direction"] == "output" and pin.get("function")]
@@ -147,12 +156,16 @@ def characterise(pool, cell, entry, corner, netlist):
             arc_sense = sense(output["function"], related, inputs)
             if arc_sense == "non":
                 raise SetupError(f"{cell}: non-unate arc {related} to {output['name']} is not supported")
-            points = arc_points(pool, cell, netlist, pins, corner, related, output["name"], swings[related], arc_sense)
+
+            def build(rows, related=related, output=output["name"], arc_sense=arc_sense):
+                return decks.arc_deck(cell, netlist, pins, corner, related, output, swings[related], arc_sense, rows)
+
+            points, transients = arc_points(pool, cell, corner, f"{related}_{output['name']}", build)
             arc = Arc(related, output["name"], arc_sense)
             arc.tables, capacitance = tables(points, corner, swings[related], arc_sense)
             result.capacitance.setdefault(related, capacitance)
             result.arcs.append(arc)
-            result.points += len(points)
+            result.transients += transients
     if inputs:
         result.leakage = leakage(pool, cell, netlist, pins, corner, inputs, swings)
     return result

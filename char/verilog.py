@@ -4,6 +4,7 @@ import re
 from . import libparse
 
 SPECIFY_POINT = (3, 3)
+CONSTRAINT_POINT = (1, 1)
 
 
 def expression(function):
@@ -19,6 +20,40 @@ def specify_delays(cell_group, output, related):
             fall = libparse.matrix(timing.one("cell_fall"))[i][j]
             return rise, fall
     raise libparse.LibertyError(f"no timing from {related} to {output} in {cell_group.names[0]}")
+
+
+def constraint(cell_group, pin, related, kind):
+    """Rise and fall limits of one constraint at CONSTRAINT_POINT."""
+    for timing in cell_group.one("pin", pin).find("timing"):
+        if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == kind:
+            i, j = CONSTRAINT_POINT
+            return tuple(libparse.matrix(timing.one(f"{edge}_constraint"))[i][j] for edge in ("rise", "fall"))
+    raise libparse.LibertyError(f"no {kind} of {pin} to {related} in {cell_group.names[0]}")
+
+
+def pulse_width(cell_group, pin):
+    for timing in cell_group.one("pin", pin).find("timing"):
+        if timing.attributes.get("timing_type") == "min_pulse_width":
+            return libparse.matrix(timing.one("rise_constraint"))[0][CONSTRAINT_POINT[0]]
+    raise libparse.LibertyError(f"no min_pulse_width of {pin} in {cell_group.names[0]}")
+
+
+def latch_body(cell_group, entry):
+    latch = entry["latch"]
+    state, enable, data = latch["state"], latch["enable"], latch["data_in"]
+    output = next(pin["name"] for pin in entry["pins"] if pin["direction"] == "output")
+    lines = ["", f"  reg {state};", "", f"  always @({data} or {enable})", f"    if ({enable})",
+             f"      {state} = {data};", "", f"  assign {output} = {state};", "", "  specify"]
+    rise, fall = specify_delays(cell_group, output, data)
+    lines.append(f"    ({data} => {output}) = ({rise:.3f}, {fall:.3f});")
+    rise, fall = specify_delays(cell_group, output, enable)
+    lines.append(f"    (posedge {enable} => ({output} : {data})) = ({rise:.3f}, {fall:.3f});")
+    setup = constraint(cell_group, data, enable, "setup_falling")
+    hold = constraint(cell_group, data, enable, "hold_falling")
+    for index, edge in enumerate(("posedge", "negedge")):
+        lines.append(f"    $setuphold(negedge {enable}, {edge} {data}, {setup[index]:.3f}, {hold[index]:.3f});")
+    lines += [f"    $width(posedge {enable}, {pulse_width(cell_group, enable):.3f});", "  endspecify"]
+    return lines
 
 
 def module(name, entry, library, generator):
@@ -44,7 +79,9 @@ def module(name, entry, library, generator):
     lines += ["`ifdef USE_POWER_PINS", "  inout VDD;", "  inout VSS;", "`endif"]
 
     outputs = [pin for pin in pins if pin["direction"] == "output" and pin.get("function")]
-    if outputs:
+    if entry.get("latch"):
+        lines += latch_body(library.one("cell", name), entry)
+    elif outputs:
         cell_group = library.one("cell", name)
         lines.append("")
         for pin in outputs:

@@ -99,8 +99,8 @@ Second review
 -------------
 
 A second reading of the plan raised five cases. Each was run where a part exists, and the part that does not
-exist yet carries the rule in its description and a row in ``signoff/pending``. S1, S2 and S5 are now bound in
-the locked limits.
+exist yet carries the rule in its description and a row in ``signoff/pending``. S1, S2, S3 and S5 are now bound
+in the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -132,9 +132,14 @@ the locked limits.
      - ``stl_lslat_x1`` takes D and EN at VIN but is simulated only at the three Liberty corners, so a latch
        that stalls at ss, -40 C and 0.5 V passes every row.
      - high
-     - The full-swing and lowest-swing benches will run on ``stl_lslat_x1`` too, capturing and holding both
-       data values, at the shifter's binding conditions. The cell is not built yet.
-     - none yet (pending)
+     - The locked limits hold the latch to capture and retention at every corner at VIN 0.5 V and 1.0 V, on 30
+       mismatch samples at slow_1p08V_m40C and slow_1p32V_m40C, and to its closed and open supply currents.
+       Bench ``lowest_lslat`` finds the lowest swing that captures and holds both values at every corner.
+     - ``signoff run`` locked rows ``lslat_x1_hold_low``, ``lslat_x1_hold_high``, their mismatch rows,
+       ``lslat_x1_current_closed`` and ``lslat_x1_current_open`` (benches ``study/benches/lslat_hold.sp`` and
+       ``lslat_static.sp``), and the stretch rows ``lslat_lowest_vin`` and ``lslat_lowest_confirmed``.
+       ``make static-check`` compares the open current with a DC operating point and the capture delay with
+       two plain writes, and ``tests/test_benches.py`` checks both benches against hand calculations.
    * - S4
      - No gap is set between wsel falling and wload rising, so new data can pass the latches while GN is
        still low and overwrite the word just written.
@@ -229,7 +234,8 @@ its own checks, which every PCell runs before it writes a shape, and a failed ch
        rail (V1.b).
      - high
      - The kit's check requires every Via1 at a vertical-track x and a horizontal-track y of tracks 1 to 11.
-       stl_lsup_x1 has no Via1 at all, and its pins hold their landings on tracks 6 and 8.
+       stl_lsup_x1 has no Via1 at all, and its pins hold their landings on tracks 6 and 8. stl_lslat_x1 joins
+       its bands on Metal2 with Via1 on tracks 2 to 11 only.
      - ``tests/test_bands.py`` (a Via1 moved 5 nm each way off its crossing, and one between track 11 and the
        rail, must fail). The kit's DRC on the routed block comes with the register file (pending).
    * - P2
@@ -255,5 +261,95 @@ its own checks, which every PCell runs before it writes a shape, and a failed ch
      - Off-track Metal2 blocked two tracks each and hid pin Y.
      - medium
      - The kit's check requires Metal2 to be a line on a vertical track, and a pin net may have no Metal2
-       outside its pin. stl_lsup_x1 has no Metal2.
+       outside its pin. stl_lsup_x1 has no Metal2, and every Metal2 of stl_lslat_x1 lies on a vertical track
+       on a net that is not a pin.
      - ``tests/test_bands.py`` (Metal2 moved 5 nm off its track, and Metal2 on a pin net, must fail).
+
+Fourth review
+-------------
+
+A fourth reading covered the latch, the register bit, the buffer and the route test block. The rows below
+give each finding with what covers it in this project so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - U1
+     - A legal wsel pulse closes the word before the data latch's Q has settled, so the word keeps its old
+       value.
+     - high
+     - The register file's README will state the shortest wsel pulse and the least time from wload falling
+       to wsel falling, from the extracted paths, and its SDC declares wload and wsel as clocks. The block is
+       not built yet.
+     - none yet (pending)
+   * - U2
+     - signoff does not compare BL's capacitance, so a Liberty figure taken with the driver on would pass.
+     - high
+     - The project's own BL check comes with ``stl_rfbit_x1``.
+     - none yet (pending)
+   * - U3
+     - Four 3 by 3 constraint tables with full bisections cost about 288 transients a corner for each latch.
+     - high
+     - Only the first entry of each table bisects, in 8 steps over -2 to 4 times the cell's slowest delay.
+       Every other entry brackets its neighbour's result in 3 steps, with one wider bracket of 5 steps where
+       the boundary lies outside, so no entry takes more than 8. A search that cannot decide fails the
+       corner.
+     - ``tests/test_char_latch.py`` (step counts, the bracket rule, a search that cannot decide).
+       ``make lib`` took 133 to 158 transients a corner for the latch's four tables and 274 to 295 for the
+       whole cell. The time of ``make test`` on 2 cores is in the closing note of the latch's issue.
+   * - U4
+     - A shifter in front of EN would double the data hold after wload falls.
+     - medium
+     - wload drives EN directly. The latch's own hold for a rising D at slow_1p08V_m40C is 2.80 ns at VIN
+       0.5 V and 6.02 ns at 1.0 V on the extracted cell, longer than the 5.1 ns of the schematic search, and
+       the register file must state it.
+     - ``make lib`` (``lib/stl_slow_1p08V_m40C.lib``, cell attribute ``hold_rise_at_vin_1v0``), checked by
+       ``make static-check`` against a second search on the same netlist (5.39 ns by the laxer rule that Q
+       ends within 10 % of its rail), and printed in ``doc/datasheets/stl_lslat_x1.rst``.
+   * - U5
+     - The routed block would lose a cell at the next landing.
+     - medium
+     - stl_routetest stays the library's routed block. It is not built yet.
+     - none yet (pending)
+
+Block probe
+-----------
+
+A block of twelve shifters was signed off as a block of its own, to learn what the register file's sign-off
+needs. None of its parts is built in this project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - The cells' LEF carries no antenna data, so the block's antenna check refuses to run.
+     - high
+     - The LEF writer will give ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs.
+     - none yet (pending)
+   * - B2
+     - A tapless cell compared alone in the block's lvs sits on floating wells.
+     - medium
+     - Decided with the register file.
+     - none yet (pending)
+   * - B3
+     - Density fails without fill.
+     - medium
+     - Fill cells and metal fill before the kit's full DRC.
+     - none yet (pending)
+   * - B4
+     - The cold shifter sets the block's period and port budgets.
+     - medium
+     - The register file's budgets come from its extracted paths at slow_1p08V_m40C.
+     - none yet (pending)

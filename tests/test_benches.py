@@ -212,3 +212,42 @@ def test_latch_swing_high_limit():
 def test_latch_swing_missing_reads_fail(text, found, message):
     with pytest.raises(lowest_vin.BenchError, match=message):
         lowest_vin.latch_levels(text, found, 1.2)
+
+
+# Hold at VIN 1.0 V against a second search
+@pytest.mark.parametrize("liberty,second,faults", [
+    (5.39, 5.39, 0), (6.19, 5.39, 0), (6.20, 5.39, 1), (5.38, 5.39, 1), (5.39, 6.20, 1),
+])
+def test_hold_compare_at_its_limits(liberty, second, faults):
+    """The Liberty may lie up to 15 % above the second search (5.39 ns gives 6.1985 ns) and never below it."""
+    found = static_check.compare_hold(liberty, second)
+    print(found)
+    assert len(found) == faults
+
+
+def test_hold_compare_catches_a_swapped_edge():
+    """The hold of a falling D is negative, so a swapped edge lies below the second search."""
+    assert static_check.compare_hold(-1.13, 5.39)
+
+
+def test_hold_from_liberty(tmp_path):
+    path = tmp_path / "stl_test.lib"
+    path.write_text("library (stl_test) {\n  cell (stl_lslat_x1) {\n    hold_rise_at_vin_1v0 : 6.018;\n  }\n}\n")
+    assert static_check.liberty_hold(path) == pytest.approx(6.018)
+
+
+@pytest.mark.parametrize("body,message", [
+    ("  cell (stl_lslat_x1) {\n    area : 1;\n  }\n", "no hold_rise_at_vin_1v0"),
+    ("  cell (stl_lslat_x1) {\n    hold_rise_at_vin_1v0 : six;\n  }\n", "is 'six'"),
+    ("  cell (stl_lslat_x1) {\n", "ends inside"),
+])
+def test_hold_from_a_garbled_liberty_fails(tmp_path, body, message):
+    path = tmp_path / "stl_test.lib"
+    path.write_text("library (stl_test) {\n" + body + ("}\n" if body.endswith("}\n") else ""))
+    with pytest.raises(static_check.CheckError, match=message):
+        static_check.liberty_hold(path)
+
+
+def test_hold_from_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(static_check.CheckError, match="cannot read"):
+        static_check.liberty_hold(tmp_path / "stl_none.lib")

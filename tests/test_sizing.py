@@ -365,3 +365,30 @@ def test_latch_form_needs_its_file(tmp_path):
 def test_latch_forms_take_the_cell_name(tmp_path):
     text = latch.netlist("d1", latch.FORMS["d1"], tmp_path).read_text()
     assert text.startswith(".SUBCKT stl_lslat_x1 D EN Q VDD VSS") and text.count("sg13_lv_") == 24
+
+
+# Latch timing at both ends of the swing range
+from types import SimpleNamespace  # noqa: E402
+
+from study.sizing import latch_timing  # noqa: E402
+
+
+def test_latch_timing_runs_every_corner_at_both_swings():
+    found = latch_timing.corners()
+    print([(corner.name, corner.vin) for corner in found])
+    assert len(found) == 12
+    assert {corner.vin for corner in found} == {0.5, 1.0}
+
+
+def test_latch_timing_takes_the_first_entries():
+    table = [[1.0, 2.0], [3.0, 4.0]]
+    arcs = [SimpleNamespace(related="D", tables={"cell_rise": table, "cell_fall": [[5.0]]}),
+            SimpleNamespace(related="EN", tables={"cell_rise": [[6.0]], "cell_fall": [[7.0]]})]
+    result = SimpleNamespace(arcs=arcs, constraints={("hold", "rise"): [[8.0, 9.0]]}, pulse=[0.4, 0.5])
+    row = latch_timing.first_entries(result)
+    assert row == {"D_rise": 1.0, "D_fall": 5.0, "EN_rise": 6.0, "EN_fall": 7.0, "hold_rise": 8.0, "pulse": 0.4}
+
+
+def test_latch_timing_needs_its_netlist(tmp_path, capsys):
+    assert latch_timing.main(["--netlist", str(tmp_path / "stl_none.spice"), "--output", str(tmp_path / "out.txt")]) == 1
+    assert "no netlist" in capsys.readouterr().out

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import ROOT, BenchError, Run  # noqa: E402
 from bench import figures as printed  # noqa: E402
 
-from char import setup  # noqa: E402
+from char import libparse, setup  # noqa: E402
 
 BENCH = ROOT / "study" / "benches" / "lsup_static.sp"
 BUILD = ROOT / "build" / "static_check"
@@ -21,6 +21,8 @@ LATCH_BENCH = ROOT / "study" / "benches" / "lslat_static.sp"
 LATCH_FIGURES = ("open_na",)
 LATCH_STATES = ("open_at_zero_na", "open_at_vin_na")
 HOLD_BENCH = ROOT / "study" / "benches" / "lslat_hold.sp"
+HOLD_ATTRIBUTE = "hold_rise_at_vin_1v0"
+HOLD_TOLERANCE = 0.15
 CAPTURES = ("capture_fall_s", "capture_rise_s")
 
 
@@ -102,6 +104,33 @@ def capture_deck(run, vin, cell=LATCH):
     return "\n".join(lines) + "\n"
 
 
+def liberty_hold(path, cell=LATCH):
+    """The latch's hold for a rising D at VIN 1.0 V from a Liberty file, in ns."""
+    try:
+        library = libparse.read(path)
+        value = library.one("cell", cell).attributes.get(HOLD_ATTRIBUTE)
+    except libparse.LibertyError as error:
+        raise CheckError(f"{path}: {error}") from None
+    if value is None:
+        raise CheckError(f"{path} gives {cell} no {HOLD_ATTRIBUTE}")
+    try:
+        return float(value)
+    except ValueError:
+        raise CheckError(f"{path}: {HOLD_ATTRIBUTE} is {value!r}") from None
+
+
+def compare_hold(liberty, second, tolerance=HOLD_TOLERANCE):
+    """Faults where the Liberty's hold and the second search disagree. The Liberty's rule, that Q never moves
+    10 % of VDD off its rail, is stricter than the second search's, that Q ends within 10 % of it, so the
+    Liberty may be longer by the tolerance and never shorter."""
+    if liberty < second:
+        return [f"hold at VIN 1.0 V: Liberty {liberty:.4g} ns is shorter than the second search's {second:.4g} ns"]
+    if liberty > second * (1 + tolerance):
+        return [f"hold at VIN 1.0 V: Liberty {liberty:.4g} ns is more than {tolerance:.0%} past the second "
+                f"search's {second:.4g} ns"]
+    return []
+
+
 def figures(text, names=FIGURES):
     """Each name printed exactly once as 'name = number'."""
     try:
@@ -166,7 +195,11 @@ def main(argv=None):
     parser.add_argument("--cell", default="stl_lsup_x1", choices=("stl_lsup_x1", LATCH))
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--vin", type=float, default=0.5)
+    parser.add_argument("--hold", metavar="LIBERTY",
+                        help="compare the latch's hold at VIN 1.0 V in this Liberty with a second search")
     args = parser.parse_args(argv)
+    if args.hold:
+        return hold_main(args)
     try:
         corner = setup.corner(args.corner)
         bench, operating, faults = check(args.netlist, corner, args.vin, args.cell)
@@ -180,6 +213,32 @@ def main(argv=None):
     for fault in faults:
         print(f"MISMATCH {fault}")
     print("static check " + ("failed" if faults else "passed"))
+    return 1 if faults else 0
+
+
+def hold_main(args):
+    from study.sizing import latch
+
+    try:
+        corner = setup.corner(args.corner)
+        liberty = liberty_hold(args.hold)
+        netlist = Path(args.netlist).resolve()
+        if not netlist.is_file():
+            raise CheckError(f"no netlist {netlist}")
+        run = Run.local(corner, BUILD / f"hold_{corner.name}", [netlist], {"vin": "1"})
+        found = latch.hold(run, True, 1.0, "hold_rise")
+    except (BenchError, CheckError, setup.SetupError) as error:
+        print(f"hold check failed: {error}")
+        return 1
+    if found["lowest"] is None or found["note"] != "confirmed":
+        print(f"hold check failed: the second search did not decide ({found['note']})")
+        return 1
+    print(f"{corner.name} VIN 1.0 V hold of a rising D: Liberty {liberty:.4g} ns, second search "
+          f"{found['lowest']:.4g} ns")
+    faults = compare_hold(liberty, found["lowest"])
+    for fault in faults:
+        print(f"MISMATCH {fault}")
+    print("hold check " + ("failed" if faults else "passed"))
     return 1 if faults else 0
 
 

@@ -10,14 +10,21 @@ prefix `stl_`.
 |---|---|---|---|
 | stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | every view |
 | stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (13 sites) | every view |
+| stl_lslat_x1 | D, EN (both low-swing), Q | D latch, transparent while EN is 1, Q = D | every view |
 
 stl_lsup_x1 is the reduced form of the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter
 for Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. On the extracted cell it reaches full swing from
 a 0.5 V input at all six corners, draws at most 913 nA with A held at 0.5 V and at most 1.7 nA with A at 0, in
 the rows of `signoff run signoff/stl_cells.toml`. `cells/stl_lsup_x1/README.rst` gives its figures and the runs
-behind them, and `study/reference/` keeps the paper's full form at schematic level. The cells still to come
-(latch, register bit, buffer, drives, tie and fill cells) and every other open item are listed in
-`signoff/pending`.
+behind them, and `study/reference/` keeps the paper's full form at schematic level.
+
+stl_lslat_x1 is built from two copies of the shifter's first stage, one for EN and one for D, and a full-swing
+latch that the EN stage clocks (28 sites). On the extracted cell it captures and holds both values from 0.5 V
+and 1.0 V at all six corners, on 30 mismatch samples at both cold slow corners too, draws at most 2.3 nA while
+closed and 1.8 uA while open with both inputs at 0.5 V. Its hold for a rising D grows with VIN, to 6.0 ns at
+slow_1p08V_m40C from a 1.0 V domain, and the datasheet gives it at each corner. `cells/stl_lslat_x1/README.rst`
+gives its figures and the runs behind them. The cells still to come (register bit, buffer, drives, tie and fill
+cells) and every other open item are listed in `signoff/pending`.
 
 ## What you need
 
@@ -58,8 +65,9 @@ Each step prints one line, such as `gds stl_tap` or `lib 4 corners`, and then th
 that `make` may use, as `nproc` counts them. To change that, set `JOBS`, for example `make lib JOBS=4`.
 
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
-characterises every cell again into `build/rebuilt/`, compares the static-current bench with a DC operating
-point (`make static-check`), runs `signoff run signoff/stl_cells.toml` whole, runs the paper's form of the
+characterises every cell again into `build/rebuilt/`, compares the static-current benches with DC operating
+points, the latch's capture delay with two plain writes and its hold at VIN 1.0 V with a second search
+(`make static-check`), runs `signoff run signoff/stl_cells.toml` whole, runs the paper's form of the
 shifter on the study's benches, checks the study's figures against hand calculations and second runs, prints
 the study's tables and list of misses, and prints the open items. It fails when the verdict is `SIGNOFF FAIL`
 or `SIGNOFF ERROR`, or when a study check fails. The study and its results are described in
