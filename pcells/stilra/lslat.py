@@ -5,7 +5,7 @@ from . import FAILURES, ROOT
 from .bands import BandCell, LayoutError, Run
 from .cdl import read
 from .kit import Canvas
-from .lsup import finger, offset
+from .lsup import finger, first_stage, offset, step
 from tech.stl_row import nm
 
 # Horizontal tracks: the gap and the pin of EN over the empty PMOS band
@@ -110,26 +110,9 @@ def riser(cell, canvas, net, low_finger, top):
 def en_gates(cell, canvas):
     """Gates of the EN shifter and its inverters, as the shifter draws its first stages."""
     y = cell.track_y(GAP)
-    bar = canvas.rule("Gat.a")
     cap = canvas.rule("Gat.c")
 
-    # MNE0 ties its gate to VDD beside its drain
-    riser(cell, canvas, "VDD", finger(cell, "MNE0"), y)
-    cell.poly_contact("VDD", cell.column_x(0) + canvas.rule("M1.a") // 2, y)
-
-    # EN: MNE1's fingers meet in the gap and one rises to MPE1, which MPER reaches from below
-    mne1 = [finger(cell, "MNE1", index) for index in range(3)]
-    mpe1, mper = finger(cell, "MPE1"), finger(cell, "MPER")
-    for each in mne1:
-        riser(cell, canvas, "EN", each, y)
-    cell.poly("EN", mne1[0].left, y - bar // 2, mne1[-1].right, y - bar // 2 + bar)
-    cell.poly("EN", mne1[1].left, y, mne1[1].right, mpe1.low - cap)
-    dogbone = mpe1.high - canvas.rule("Cnt.a") - 2 * canvas.rule("Cnt.c")
-    step = dogbone - canvas.rule("Gat.d") - bar
-    cell.poly("EN", mper.left, mper.high + cap, mper.right, step + bar)
-    cell.poly("EN", mper.left, step, mpe1.left + bar, step + bar)
-    cell.poly("EN", mpe1.left, step, mpe1.left + bar, mpe1.low - cap)
-    cell.poly_contact("EN", cell.gate_x(3), cell.track_y(PIN_EN))
+    first_stage(cell, canvas, "EN", ("MNE0", "MNE1", "MPER", "MPE1"), PIN_EN)
 
     # enb1 on MNE2 and MPE2, enh on MNE3 and MPE3
     mne2, mpe2 = finger(cell, "MNE2"), finger(cell, "MPE2")
@@ -197,12 +180,8 @@ def right_gates(cell, canvas):
     mnk1 = finger(cell, "MNK1")
     riser(cell, canvas, "mb", mnk1, cell.track_y(MB))
     cell.poly_contact("mb", centre(mnk1), cell.track_y(MB))
-    mpdr, mpd1 = finger(cell, "MPDR"), finger(cell, "MPD1")
-    dogbone = mpd1.high - canvas.rule("Cnt.a") - 2 * canvas.rule("Cnt.c")
-    step = dogbone - canvas.rule("Gat.d") - bar
-    cell.poly("D", mpdr.left, mpdr.high + cap, mpdr.right, step + bar)
-    cell.poly("D", mpdr.left, step, mpd1.left + bar, step + bar)
-    cell.poly("D", mpd1.left, step, mpd1.left + bar, mpd1.low - cap)
+    mpd1 = finger(cell, "MPD1")
+    step(cell, canvas, "D", finger(cell, "MPDR"), mpd1)
 
     # Clock pairs: enhb on MNK2 and MPDG, enh on MNDG and MPK2
     mnk2 = finger(cell, "MNK2")

@@ -65,30 +65,10 @@ def gates(cell, canvas):
     bar = canvas.rule("Gat.a")
     cap = canvas.rule("Gat.c")
 
-    def riser(net, low_finger, top):
-        return cell.poly(net, low_finger.left, low_finger.high + cap, low_finger.right, top)
-
     def bar_across(net, first, last):
         return cell.poly(net, first.left, y - bar // 2, last.right, y - bar // 2 + bar)
 
-    # MN0 ties its gate to VDD beside its drain
-    mn0 = finger(cell, "MN0")
-    riser("VDD", mn0, y)
-    cell.poly_contact("VDD", cell.column_x(0) + canvas.rule("M1.a") // 2, y)
-
-    # A: MN1's fingers meet on a bar in the gap, and one rises to MP1, which MP2 reaches from below
-    mn1 = [finger(cell, "MN1", index) for index in range(3)]
-    mp1, mp2 = finger(cell, "MP1"), finger(cell, "MP2")
-    for each in mn1:
-        riser("A", each, y)
-    bar_across("A", mn1[0], mn1[-1])
-    cell.poly("A", mn1[1].left, y, mn1[1].right, mp1.low - cap)
-    dogbone = mp1.high - canvas.rule("Cnt.a") - 2 * canvas.rule("Cnt.c")
-    step = dogbone - canvas.rule("Gat.d") - bar
-    cell.poly("A", mp2.left, mp2.high + cap, mp2.right, step + bar)
-    cell.poly("A", mp2.left, step, mp1.left + bar, step + bar)
-    cell.poly("A", mp1.left, step, mp1.left + bar, mp1.low - cap)
-    cell.poly_contact("A", cell.gate_x(3), cell.track_y(PIN_A))
+    first_stage(cell, canvas, "A", ("MN0", "MN1", "MP2", "MP1"), PIN_A)
 
     # Node 1 on the shared gate of MN21 and MP21
     mn21, mp21 = finger(cell, "MN21"), finger(cell, "MP21")
@@ -102,6 +82,47 @@ def gates(cell, canvas):
         cell.poly("21", low.left, low.high + cap, low.right, high.low - cap)
     bar_across("21", mn31[0], mn31[-1])
     cell.poly_contact("21", cell.gate_x(8) - offset(canvas, cell), y)
+
+
+def first_stage(cell, canvas, net, devices, pin_track):
+    """Gates of a shifter's first stage: the diode's gate to VDD beside its drain in column 0, and the input
+    net on the pull-down's three fingers, which meet on a bar in the gap, with the middle one rising to the
+    long pull-up and the restore device reaching it by a step. The input's contact lies on pin_track."""
+    diode, pull, restore, long_device = devices
+    y = cell.track_y(GAP)
+    bar = canvas.rule("Gat.a")
+    cap = canvas.rule("Gat.c")
+
+    # Tie the diode's gate to VDD
+    low = finger(cell, diode)
+    cell.poly("VDD", low.left, low.high + cap, low.right, y)
+    cell.poly_contact("VDD", cell.column_x(0) + canvas.rule("M1.a") // 2, y)
+
+    # Join the pull-down fingers and rise to the long gate
+    fingers = [finger(cell, pull, index) for index in range(3)]
+    top = finger(cell, long_device)
+    for each in fingers:
+        cell.poly(net, each.left, each.high + cap, each.right, y)
+    cell.poly(net, fingers[0].left, y - bar // 2, fingers[-1].right, y - bar // 2 + bar)
+    cell.poly(net, fingers[1].left, y, fingers[1].right, top.low - cap)
+    step(cell, canvas, net, finger(cell, restore), top)
+    cell.poly_contact(net, cell.gate_x(3), cell.track_y(pin_track))
+
+
+def step(cell, canvas, net, restore, top):
+    """GatPoly from a restore device up to a long gate beside it, passing under the long gate's contact
+    column by Gat.d."""
+    bar = canvas.rule("Gat.a")
+    cap = canvas.rule("Gat.c")
+    dogbone = top.high - canvas.rule("Cnt.a") - 2 * canvas.rule("Cnt.c")
+    level = dogbone - canvas.rule("Gat.d") - bar
+    cell.poly(net, restore.left, restore.high + cap, restore.right, level + bar)
+    if restore.left < top.left:
+        cell.poly(net, restore.left, level, top.left + bar, level + bar)
+        cell.poly(net, top.left, level, top.left + bar, top.low - cap)
+    else:
+        cell.poly(net, top.right - bar, level, restore.right, level + bar)
+        cell.poly(net, top.right - bar, level, top.right, top.low - cap)
 
 
 def offset(canvas, cell):
