@@ -157,4 +157,7 @@ def lockstep(searches, simulate):
             except StopIteration as stop:
                 results[name] = stop.value
                 del pending[name]
+            except SearchError as error:
+                label = " ".join(name) if isinstance(name, tuple) else str(name)
+                raise SearchError(f"{label}: {error}") from None
     return results

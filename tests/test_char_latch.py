@@ -491,3 +491,11 @@ def test_energy_less_the_settled_current():
     """1e-14 C from 1.2 V is 12 fJ, less 1 nA standing over 10 ns (0.012 fJ)."""
     values = {"charge_a": -1e-14, "static_a": -1e-9}
     assert stand_in_latch().energy(values, "a", 10.0) == pytest.approx(0.012 - 0.000012)
+
+
+def test_lockstep_names_the_search_that_cannot_decide():
+    """A search that never passes stops the others, and the error says which one it was."""
+    searches = {("setup", "fall"): search.first_entry(0.0, 8.0), ("hold", "rise"): search.first_entry(0.0, 8.0)}
+    with pytest.raises(search.SearchError, match="setup fall: the cell fails at 8"):
+        search.lockstep(searches, lambda requests: [name == ("hold", "rise") and value >= 2.0
+                                                    for name, value in requests])

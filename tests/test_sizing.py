@@ -392,3 +392,8 @@ def test_latch_timing_takes_the_first_entries():
 def test_latch_timing_needs_its_netlist(tmp_path, capsys):
     assert latch_timing.main(["--netlist", str(tmp_path / "stl_none.spice"), "--output", str(tmp_path / "out.txt")]) == 1
     assert "no netlist" in capsys.readouterr().out
+
+
+def test_latch_timing_report_names_a_failed_corner():
+    text = latch_timing.report([(("slow_1p08V_m40C", 1.0), {"error": "setup fall: no boundary"})])
+    assert "slow_1p08V_m40C  VIN 1.0 V  no figures: setup fall: no boundary" in text

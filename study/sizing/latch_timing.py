@@ -49,6 +49,9 @@ def report(rows):
     lines = [f"# {CELL} on its extracted netlist at 10 ps and 1 fF, written by study/sizing/latch_timing.py",
              "# Delays, constraints and the narrowest EN pulse in ns, each at the VIN of its line", ""]
     for (name, vin), row in rows:
+        if "error" in row:
+            lines.append(f"{name:16s} VIN {vin:.1f} V  no figures: {row['error']}")
+            continue
         cells = "; ".join(f"{title} {row[key]:.3f}" for key, title in COLUMNS)
         lines.append(f"{name:16s} VIN {vin:.1f} V  {cells}")
     return "\n".join(lines) + "\n"
@@ -67,8 +70,13 @@ def main(argv=None):
         jobs = corners()
         pool = Pool(max(1, args.jobs), folder=BUILD)
 
+        # Keep going past a corner whose search cannot decide, and name its reason in the report
         def one(corner):
-            result = latch.characterise(pool, CELL, entry, corner, Path(args.netlist).resolve())
+            try:
+                result = latch.characterise(pool, CELL, entry, corner, Path(args.netlist).resolve())
+            except RunError as error:
+                print(f"  {corner.name} VIN {corner.vin:g} V: {error}", flush=True)
+                return (corner.name, corner.vin), {"error": str(error)}
             print(f"  {corner.name} VIN {corner.vin:g} V: {result.transients} transients", flush=True)
             return (corner.name, corner.vin), first_entries(result)
 
@@ -80,7 +88,7 @@ def main(argv=None):
     text = report(rows)
     Path(args.output).write_text(text)
     print(text, end="")
-    return 0
+    return 1 if any("error" in row for _, row in rows) else 0
 
 
 if __name__ == "__main__":
