@@ -22,6 +22,15 @@ CHAR := $(wildcard char/*.py) cells/stl_functions.toml signoff/stl_cells.limits.
 TAP_DISTANCE := tech/stl_taps.py tech/stl_row.py tech/stl_rules.py
 REBUILT := build/rebuilt
 
+# Platform on stl_site and the route test block, placed and routed by the flow in $(FLOW_HOME)
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM_SOURCES := $(wildcard platform/*) lef/stl_site.lef $(TAP_DISTANCE)
+DONT_USE := stl_lsup_x1
+ROUTETEST := build/routetest
+ROUTETEST_RESULTS := $(ROUTETEST)/results/stilra/stl_routetest/base
+FLOW_ARGS = -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(ROUTETEST) \
+	DESIGN_CONFIG=$(CURDIR)/block/routetest/config.mk STILRA_ROOT=$(CURDIR) NUM_CORES=$(JOBS)
+
 # Study benches of stl_lsup_x1 and the kit buffer; CI runs them in steps of 100 fF within signoff run
 STUDY_LOADED := study_lsup study_buf
 STUDY_OTHERS := lsup_static study_buf_static study_drive lowest_lsup lowest_buf lowest_lslat
@@ -29,9 +38,10 @@ STUDY_TABLES := build/signoff/study/spec/values.csv build/signoff/study_others/s
 STUDY_LOADS := $(shell seq -s, -f %gf 50 50 950)
 STUDY := $(wildcard study/*.py) $(wildcard study/benches/*) study/reference/stl_lsup_paper.cdl
 
-.PHONY: all gds lef site extract lib verilog datasheets check static-check pytest rebuilt signoff study study-mismatch test clean
+.PHONY: all gds lef site extract lib verilog datasheets platform routetest check static-check pytest rebuilt signoff study \
+	study-mismatch test clean
 
-all: gds lef site lib verilog datasheets
+all: gds lef site lib verilog datasheets routetest
 
 gds: $(GDS)
 
@@ -81,6 +91,37 @@ doc/datasheets/$(1).rst: $$(LIBS) cells/$(1)/$(1).lef $$(CHAR) $$(TAP_DISTANCE)
 	@$$(PYTHON) -m char datasheets --cells $(1)
 endef
 $(foreach cell,$(filter-out $(TAPS),$(CELLS)),$(eval $(call sheet_rules,$(cell))))
+
+platform: build/platform/config.mk
+
+# The platform reads the committed LEF and Liberty as they stand, so that make test never writes them again
+build/platform/config.mk: $(PLATFORM_SOURCES) $(GDS)
+	@echo "platform on stl_site"
+	@$(PYTHON) platform/make_platform.py $(CELLS) --out build/platform --gds build/gds --lib lib \
+		--pdk-root $(PDK_ROOT) --flow-platform $(FLOW_HOME)/platforms/ihp-sg13g2 --dont-use $(DONT_USE)
+
+# Read the structural netlist through Yosys, then floorplan, place and route it in build/routetest
+$(ROUTETEST)/stl_routetest.v: block/routetest/stl_routetest.sv block/routetest/synth.ys build/platform/config.mk
+	@echo "synth stl_routetest"
+	@mkdir -p $(ROUTETEST)
+	@yosys -q -l $(ROUTETEST)/synth.log -s block/routetest/synth.ys
+
+routetest: $(ROUTETEST)/stl_routetest.gds
+
+$(ROUTETEST)/stl_routetest.gds: $(ROUTETEST)/stl_routetest.v $(wildcard block/routetest/*)
+	@echo "route stl_routetest on $(JOBS) cores"
+	@rm -rf $(ROUTETEST)/results $(ROUTETEST)/logs $(ROUTETEST)/objects $(ROUTETEST)/reports
+	@touch $(ROUTETEST)/flow.stamp
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory $(FLOW_ARGS) > $(ROUTETEST)/flow.log 2>&1 || { tail -40 $(ROUTETEST)/flow.log; exit 1; }; \
+	echo "flow took $$(( $$(date +%s) - start )) s"
+	@written=$$(find $(FLOW_HOME) -newer $(ROUTETEST)/flow.stamp -print -quit) && [ -z "$$written" ] || \
+		{ echo "the flow wrote under FLOW_HOME: $$written"; exit 1; }
+	@logs=$(ROUTETEST)/logs/stilra/stl_routetest/base; \
+	grep -h "TAP-000[45]" $$logs/2_3_floorplan_tapcell.log && grep -h "DPL-0001" $$logs/5_3_fillcell.log && \
+	last=$$(grep -h "DRT-0199" $$logs/5_2_route.log | tail -1) && [ -n "$$last" ] && echo "$$last"
+	@cp $(ROUTETEST_RESULTS)/6_final.odb $(ROUTETEST)/stl_routetest.odb
+	@cp $(ROUTETEST_RESULTS)/6_final.gds $@
 
 check: $(GDS)
 	@echo "check $(words $(GDS)) cells against the row"
@@ -145,7 +186,7 @@ signoff:
 test: pytest
 	@echo "clean build"
 	@rm -rf build
-	@$(MAKE) --no-print-directory gds check rebuilt static-check
+	@$(MAKE) --no-print-directory gds check rebuilt static-check routetest
 	@echo "signoff stl_cells"
 	@status=0; signoff run signoff/stl_cells.toml || status=$$?; \
 	echo "study paper form"; $(PYTHON) study/paper.py --jobs $(JOBS) || status=1; \

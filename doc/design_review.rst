@@ -79,7 +79,9 @@ not built yet says so, and the part is listed in ``signoff/pending``.
        rounded down to the site grid, independent of cell width. The widest cell must be narrower than twice
        the distance less one tap.
      - ``tests/test_taps.py``, with LU values 5 nm short of a site step, unequal LU.a and LU.b in both orders
-       and a missing LU entry. LU.a and LU.b on the routed block come with the register file (pending).
+       and a missing LU entry. ``tests/test_platform.py`` writes the platform's tapcell script just inside
+       and just past a site step. LU.a (the kit's maximal deck) and LU.b (its main deck) ran on stl_routetest
+       in signoff's routed check with no marker; the logs of that check list both rules.
    * - R9
      - With a fixed fine time step the Liberty alone would take about 113 minutes on two cores.
      - medium
@@ -237,7 +239,8 @@ its own checks, which every PCell runs before it writes a shape, and a failed ch
        stl_lsup_x1 has no Via1 at all, and its pins hold their landings on tracks 6 and 8. stl_lslat_x1 joins
        its bands on Metal2 with Via1 on tracks 2 to 11 only.
      - ``tests/test_bands.py`` (a Via1 moved 5 nm each way off its crossing, and one between track 11 and the
-       rail, must fail). The kit's DRC on the routed block comes with the register file (pending).
+       rail, must fail). The kit's DRC decks on stl_routetest in signoff's routed check: no marker
+       (``make test``, 2026-12-20).
    * - P2
      - A tap between empty sites had 0.227 um2 of pSD, under pSD.k.
      - high
@@ -249,14 +252,18 @@ its own checks, which every PCell runs before it writes a shape, and a failed ch
    * - P3
      - Two cells two sites apart left an NWell notch under NW.b.
      - medium
-     - The flow fills every gap, with stl_tap until the fill cells exist.
-     - The routed block, not built yet (pending).
+     - The flow fills every gap, with stl_tap until the fill cells exist (``FILL_CELLS`` in
+       ``platform/config.mk.in``).
+     - ``make routetest`` filled 734 gaps of stl_routetest with stl_tap, and signoff's routed check ran the
+       kit's decks on the merged GDS with no marker, NW.b, NW.b1 and NBL.d included (``make routetest`` and
+       ``signoff run signoff/stl_cells.toml --only routed``, 2026-12-20).
    * - P4
      - The 59-site shifter fitted only the inner rows between the taps that tapcell puts every 17.28 um.
      - medium
      - The kit's check refuses a cell wider than 35 sites. stl_lsup_x1 is 13 sites.
-     - ``tests/test_bands.py`` (35 sites pass, 36 fail) and the width test of every library cell. The routed
-       block is pending.
+     - ``tests/test_bands.py`` (35 sites pass, 36 fail) and the width test of every library cell.
+       In the run of 2026-12-20 stl_routetest placed one 28-site stl_lslat_x1 in its last row, between the
+       taps that tapcell puts every 17.28 um there, and routed with no violation.
    * - P5
      - Off-track Metal2 blocked two tracks each and hid pin Y.
      - medium
@@ -315,14 +322,17 @@ give each finding with what covers it in this project so far.
    * - U5
      - The routed block would lose a cell at the next landing.
      - medium
-     - stl_routetest stays the library's routed block. It is not built yet.
-     - none yet (pending)
+     - stl_routetest stays the library's routed block, and every new row cell joins it in the change that
+       adds the cell. ``tests/test_platform.py`` requires at least two instances of every cell with logic in
+       ``cells/stl_functions.toml``.
+     - signoff's routed check on stl_routetest: every row cell used as now drawn, lvs (128 devices) and the
+       kit's decks pass (``make test``, 2026-12-20).
 
 Block probe
 -----------
 
 A block of twelve shifters was signed off as a block of its own, to learn what the register file's sign-off
-needs. None of its parts is built in this project yet.
+needs. Only B1 is built in this project yet.
 
 .. list-table::
    :header-rows: 1
@@ -336,8 +346,13 @@ needs. None of its parts is built in this project yet.
    * - B1
      - The cells' LEF carries no antenna data, so the block's antenna check refuses to run.
      - high
-     - The LEF writer will give ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs.
-     - none yet (pending)
+     - ``pcells/stilra/lef.py`` traces each signal pin's net in the drawn cell and writes ANTENNAGATEAREA
+       (GatPoly over Activ) on inputs and ANTENNADIFFAREA (Activ outside GatPoly) on outputs, in the kit's
+       order.
+     - ``tests/test_antenna.py``: a hand calculation of A on stl_lsup_x1 from its CDL (0.15 x 4.0 + 5.1 x
+       0.13 + 0.6 x 0.13 = 1.341 um2, written 1.3410), a hand-drawn cell reached through Metal2, and missing,
+       garbled and unconnected inputs. The flow's antenna check on stl_routetest ran and found 0 net and 0
+       pin violations (``make routetest``, 2026-12-20).
    * - B2
      - A tapless cell compared alone in the block's lvs sits on floating wells.
      - medium

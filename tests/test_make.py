@@ -40,3 +40,17 @@ def test_jobs_reach_the_characteriser():
     lines = make("-n", "-B", "lib", "rebuilt", "JOBS=3").splitlines()
     runs = [line for line in lines if " -m char lib " in line]
     assert len(runs) == 2 and all(line.endswith("--jobs 3") for line in runs)
+
+
+# Check the flow's cores and folders
+def test_flow_gets_jobs_and_work_home():
+    words = variable("FLOW_ARGS", {"JOBS": "3"})
+    assert "NUM_CORES=3" in words
+    assert f"WORK_HOME={ROOT}/build/routetest" in words
+    assert f"DESIGN_CONFIG={ROOT}/block/routetest/config.mk" in words
+
+
+def test_test_routes_before_signoff():
+    recipe = (ROOT / "Makefile").read_text()
+    test = recipe[recipe.index("\ntest:"):recipe.index("\nclean:")]
+    assert test.index("routetest") < test.index("signoff run signoff/stl_cells.toml")

@@ -52,9 +52,56 @@ def rect_line(box):
     return f"        RECT {fmt(box.left)} {fmt(box.bottom)} {fmt(box.right)} {fmt(box.top)} ;"
 
 
+def antenna(layout, cell, pins):
+    """Gate and diffusion area in um2 on the net under each signal pin's labels."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        number, datatype = kit_rules().layer(name)
+        return extractor.make_layer(layout.layer(number, datatype), name)
+
+    # Join the layers from diffusion and poly up to Metal2
+    activ, poly, cont = layer("Activ.drawing"), layer("GatPoly.drawing"), layer("Cont.drawing")
+    metals = {"Metal1": layer("Metal1.drawing"), "Metal2": layer("Metal2.drawing")}
+    via1 = layer("Via1.drawing")
+    diffusion = activ - poly
+    extractor.register(diffusion, "diffusion")
+    for conductor in (poly, diffusion, cont, metals["Metal1"], via1, metals["Metal2"]):
+        extractor.connect(conductor)
+    for lower, cut, upper in ((poly, cont, metals["Metal1"]), (diffusion, cont, metals["Metal1"]),
+                              (metals["Metal1"], via1, metals["Metal2"])):
+        extractor.connect(lower, cut)
+        extractor.connect(cut, upper)
+    extractor.extract_netlist()
+
+    # Sum the gates and diffusion of each pin's nets
+    scale = layout.dbu ** 2
+    areas = {}
+    for pin, places in pins.items():
+        if pin in POWER:
+            continue
+        nets = {}
+        for metal, position in places:
+            net = extractor.probe_net(metals[metal], position)
+            if net is None:
+                raise SystemExit(f"{cell.name}: label {pin} is not on {metal}.drawing")
+            nets[net.cluster_id] = net
+        gate_area = diffusion_area = 0
+        for net in nets.values():
+            gate_area += (extractor.shapes_of_net(net, poly, True).merged() & activ).area()
+            diffusion_area += extractor.shapes_of_net(net, diffusion, True).merged().area()
+        if not gate_area and not diffusion_area:
+            raise SystemExit(f"{cell.name}: pin {pin} reaches no gate and no diffusion")
+        areas[pin] = (gate_area * scale, diffusion_area * scale)
+    return areas
+
+
 def macro(name, gds):
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SystemExit(f"cannot read {gds}: {error}") from None
     cell = layout.cell(name)
     if cell is None:
         raise SystemExit(f"{gds} has no cell {name}")
@@ -63,7 +110,7 @@ def macro(name, gds):
         raise SystemExit(f"{name} has no prBoundary")
 
     # Pins: pin shapes under each label
-    pins, covered = {}, {}
+    pins, places, covered = {}, {}, {}
     for metal, drawing, pin_layer, text_layer in METALS:
         pin_region = region(layout, cell, pin_layer)
         covered[metal] = db.Region()
@@ -73,7 +120,9 @@ def macro(name, gds):
             if shapes.is_empty():
                 raise SystemExit(f"{name}: label {text} has no {pin_layer} shape under it")
             pins.setdefault(text, []).append((metal, shapes))
+            places.setdefault(text, []).append((metal, position))
             covered[metal] += shapes
+    areas = antenna(layout, cell, places)
 
     lines = [
         f"MACRO {name}",
@@ -90,6 +139,16 @@ def macro(name, gds):
         lines.append(f"    USE {POWER.get(pin, 'SIGNAL')} ;")
         if pin in POWER:
             lines.append("    SHAPE ABUTMENT ;")
+
+        # Write the antenna areas in the kit's order, one line for each layer of the port. The kit leaves out
+        # an area that the pin's net does not reach (sg13g2_antennanp's A has no gate area), and so does this.
+        gate_area, diffusion_area = areas.get(pin, (0, 0))
+        port_metals = [metal for metal, _, _, _ in METALS if metal in {each for each, _ in pins[pin]}]
+        if diffusion_area:
+            lines += [f"    ANTENNADIFFAREA {diffusion_area:.4f} LAYER {metal} ;" for metal in port_metals]
+        if gate_area:
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            lines += [f"      ANTENNAGATEAREA {gate_area:.4f} LAYER {metal} ;" for metal in port_metals]
         lines.append("    PORT")
         for metal, shapes in pins[pin]:
             lines.append(f"      LAYER {metal} ;")

@@ -1,0 +1,21 @@
+// stl_routetest: several instances of every row cell with logic, each pin on a port of its own.
+// stl_tap joins in the flow, as tap, end cap and gap fill.
+module stl_routetest (
+  input  logic [3:0] lsup_a,     // low swing
+  output logic [3:0] lsup_y,
+  input  logic [3:0] lslat_d,    // low swing
+  input  logic [3:0] lslat_en,   // low swing
+  output logic [3:0] lslat_q
+);
+  // Shift four single inputs up
+  stl_lsup_x1 u_lsup0 (.A(lsup_a[0]), .Y(lsup_y[0]));
+  stl_lsup_x1 u_lsup1 (.A(lsup_a[1]), .Y(lsup_y[1]));
+  stl_lsup_x1 u_lsup2 (.A(lsup_a[2]), .Y(lsup_y[2]));
+  stl_lsup_x1 u_lsup3 (.A(lsup_a[3]), .Y(lsup_y[3]));
+
+  // Latch four inputs, each on its own enable
+  stl_lslat_x1 u_lslat0 (.D(lslat_d[0]), .EN(lslat_en[0]), .Q(lslat_q[0]));
+  stl_lslat_x1 u_lslat1 (.D(lslat_d[1]), .EN(lslat_en[1]), .Q(lslat_q[1]));
+  stl_lslat_x1 u_lslat2 (.D(lslat_d[2]), .EN(lslat_en[2]), .Q(lslat_q[2]));
+  stl_lslat_x1 u_lslat3 (.D(lslat_d[3]), .EN(lslat_en[3]), .Q(lslat_q[3]));
+endmodule

@@ -45,6 +45,12 @@ To build the views with `make`, you need the following:
 - `python3` on `PATH` with the `klayout` module, for the study's command benches that signoff starts.
 - The tools that `signoff run signoff/stl_cells.toml` calls, all on `PATH`: KLayout (`klayout`), Magic, netgen,
   ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenSTA (`sta`) and `patch`.
+- OpenROAD-flow-scripts as `$FLOW_HOME` (default `/opt/orfs/flow`), with its `ihp-sg13g2` platform, for the
+  route test block. Its Makefile calls `openroad`, `yosys`, `klayout`, `/usr/bin/time` and `stdbuf`, and the
+  platform's tests call `tclsh`. Yosys must have `read_slang` built in. `make test` writes nothing under
+  `$FLOW_HOME`; the flow's work folder is `build/routetest/`.
+
+`.ci/run` checks that each of these tools runs before it starts `make test`.
 
 `signoff` is the sign-off tool that is installed on the project's machines as `/usr/local/bin/signoff`. It is not
 part of this repository, and neither `make` nor `make test` fetches or installs it. Its last line is the verdict,
@@ -54,7 +60,8 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 ## Building
 
 ```
-make          # every view: GDS, LEF, site LEF, Liberty, Verilog and datasheets
+make          # every view: GDS, LEF, site LEF, Liberty, Verilog, datasheets and the routed route test block
+make routetest   # the platform in build/platform/ and stl_routetest placed and routed in build/routetest/
 make test     # the project's tests, a rebuild from source, the row checks, signoff and the study in CI
 make study    # the shifter study with loads in steps of 50 fF, its plots and its list of misses
 make study-mismatch   # 30 mismatch samples a load of the shifter's energy-delay product
@@ -67,7 +74,8 @@ that `make` may use, as `nproc` counts them. To change that, set `JOBS`, for exa
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
 characterises every cell again into `build/rebuilt/`, compares the static-current benches with DC operating
 points, the latch's capture delay with two plain writes and its hold at VIN 1.0 V with a second search
-(`make static-check`), runs `signoff run signoff/stl_cells.toml` whole, runs the paper's form of the
+(`make static-check`), writes the platform and places and routes the route test block (`make routetest`),
+runs `signoff run signoff/stl_cells.toml` whole, runs the paper's form of the
 shifter on the study's benches, checks the study's figures against hand calculations and second runs, prints
 the study's tables and list of misses, and prints the open items. It fails when the verdict is `SIGNOFF FAIL`
 or `SIGNOFF ERROR`, or when a study check fails. The study and its results are described in
@@ -83,6 +91,8 @@ rebuilt views with the committed ones.
 | Liberty | `lib/stl_CORNER.lib` | `make lib`, from ngspice runs on the extracted netlists |
 | Verilog | `cells/CELL/CELL.v` | `make verilog`, from `cells/stl_functions.toml` and the typical Liberty |
 | Datasheet | `doc/datasheets/CELL.rst`, every cell but the tap | `make datasheets` |
+| Platform | `build/platform/` (not committed), from the templates in `platform/` | `make platform` |
+| Routed block | `build/routetest/stl_routetest.odb` and `.gds` (not committed) | `make routetest` |
 
 The characteriser in `char/` simulates the netlist that `signoff extract signoff/stl_cells.toml CELL` writes
 to `build/extracted/CELL.spice`. The corners are those of the locked limits, and the characteriser writes
@@ -128,3 +138,31 @@ tracks. Before a PCell writes a shape, the kit checks its spacing, widths, areas
 connection of every net, that each Via1 sits on a crossing of tracks 1 to 11 and each Metal2 on a vertical
 track, that a pin net has no Metal2 outside its pin and that the cell is at most 35 sites. A failed check
 stops `make gds`.
+
+## The platform and the route test block
+
+`make routetest` writes an OpenROAD-flow-scripts platform for `stl_site` into `build/platform/` from the
+templates in `platform/`, then places and routes the route test block `stl_routetest` with the flow in
+`$FLOW_HOME`. `platform/make_platform.py` copies the kit's `sg13g2_tech.lef`, writes `lef/stl_site.lef` and the
+cells' committed LEF into one library LEF after it, and copies the committed Liberty of the four corners, the
+cells' GDS from `build/gds/`, and the flow's IHP parasitic rules and KLayout technology.
+
+| Platform part | Setting | File |
+|---|---|---|
+| technology LEF | the kit's `sg13g2_tech.lef`, then the site, then the cells | `platform/make_platform.py` |
+| tracks | Metal1, Metal3 and Metal5 at 0.42 um on y = 0.42 k, Metal2 and Metal4 at 0.48 um on x = 0.24 + 0.48 k, from the core origin, in database units | `platform/make_tracks.tcl`, `platform/track_offset.tcl` |
+| taps | `stl_tap` as tap and end cap at the distance of `tech/stl_taps.py` (17.28 um) | `platform/tapcell.tcl.in` |
+| power grid | Metal1 followpins at the rail width of `tech/stl_row.py` (0.26 um), TopMetal1 straps 2.2 um and TopMetal2 straps 2.0 um wide at a 20 um pitch, with stacked via arrays onto the rails | `platform/pdn.tcl.in` |
+| gap fill | `stl_tap` in every gap, until `stl_fill_1` and `stl_fill_4` exist | `platform/config.mk.in` |
+| routing layers | Metal2 to Metal5 | `platform/config.mk.in` |
+| kept out of repair | `stl_lsup_x1` | `DONT_USE` in the Makefile |
+
+`block/routetest/stl_routetest.sv` is a structural netlist with four `stl_lsup_x1` and four `stl_lslat_x1`,
+each pin on a port of its own, so each low-swing input is a port of its own too. `block/routetest/synth.ys`
+reads it with Yosys's `read_slang` and writes it flat, and the flat netlist enters the flow through
+`SYNTH_NETLIST_FILES`. The flow keeps every instance and net (`dont_touch`, set after the supply pins are joined),
+buffers no port, and skips clock tree synthesis and every repair step through its hooks in `block/routetest/`,
+because the block has only a virtual clock and a full-swing buffer would pass no 0.5 V input. Every new row cell
+joins `stl_routetest` in the change that adds it, and `signoff/stl_cells.toml` names the block's final ODB and
+merged GDS under `[routed]`. `block/routetest/README.rst` gives the block's size and the results of its run.
+
