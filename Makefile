@@ -8,7 +8,7 @@ export PDK_ROOT
 # cleared for the count.
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-CELLS := stl_tap stl_lsup_x1 stl_lslat_x1
+CELLS := stl_tap stl_lsup_x1 stl_lslat_x1 stl_rfbit_x1
 TAPS := stl_tap
 CORNERS := typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -38,7 +38,8 @@ STUDY_TABLES := build/signoff/study/spec/values.csv build/signoff/study_others/s
 STUDY_LOADS := $(shell seq -s, -f %gf 50 50 950)
 STUDY := $(wildcard study/*.py) $(wildcard study/benches/*) study/reference/stl_lsup_paper.cdl
 
-.PHONY: all gds lef site extract lib verilog datasheets platform routetest check static-check pytest rebuilt signoff study \
+.PHONY: all gds lef site extract lib verilog datasheets platform routetest check static-check bl-check pytest rebuilt \
+	signoff study \
 	study-mismatch test clean
 
 all: gds lef site lib verilog datasheets routetest
@@ -138,6 +139,13 @@ static-check: build/extracted/stl_lsup_x1.spice build/extracted/stl_lslat_x1.spi
 	@$(PYTHON) study/benches/static_check.py build/extracted/stl_lslat_x1.spice --corner slow_1p08V_m40C \
 		--hold lib/stl_slow_1p08V_m40C.lib
 
+# Hold the Liberty's BL capacitance, committed and measured again, to a bench with the driver off
+bl-check: build/extracted/stl_rfbit_x1.spice
+	@echo "bl-check stl_rfbit_x1"
+	@$(PYTHON) -m char capacitance --libs lib --out build/bl_check/lib --jobs $(JOBS)
+	@$(PYTHON) study/benches/bl_check.py build/extracted/stl_rfbit_x1.spice \
+		$(foreach corner,$(CORNERS),--lib lib/stl_$(corner).lib --lib build/bl_check/lib/stl_$(corner).lib)
+
 pytest:
 	@echo "pytest tests"
 	@$(PYTHON) -m pytest -q tests
@@ -186,7 +194,7 @@ signoff:
 test: pytest
 	@echo "clean build"
 	@rm -rf build
-	@$(MAKE) --no-print-directory gds check rebuilt static-check routetest
+	@$(MAKE) --no-print-directory gds check rebuilt static-check bl-check routetest
 	@echo "signoff stl_cells"
 	@status=0; signoff run signoff/stl_cells.toml || status=$$?; \
 	echo "study paper form"; $(PYTHON) study/paper.py --jobs $(JOBS) || status=1; \

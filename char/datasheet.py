@@ -1,7 +1,8 @@
 # Datasheet writer
 from . import libparse
-from .latch import CONSTRAINT_SLEWS, GLITCH, HOLD_VIN, PUSH_OUT
+from .latch import CONSTRAINT_SLEWS, GLITCH, HOLD_VIN, PUSH_OUT, enable_pin
 from .liberty import HOLD_AT_VIN
+from .tristate import DISABLE_MOVE, PULL_OHMS, read_enable
 from .setup import LOADS, SLEWS
 
 POINTS = ((0, 0), (3, 3), (6, 6))
@@ -174,25 +175,40 @@ def leakage_current(cell, corner, when):
 
 def latch_sections(name, entry, libraries, run_note):
     latch = entry["latch"]
-    data, enable = latch["data_in"], latch["enable"]
-    output = next(pin["name"] for pin in entry["pins"] if pin["direction"] == "output")
+    data = latch["data_in"]
+    enable, active_low = enable_pin(latch)
+    output_entry = next(pin for pin in entry["pins"] if pin["direction"] == "output")
+    output = output_entry["name"]
     inputs = [pin["name"] for pin in entry["pins"] if pin["direction"] == "input"]
+    low_swing = all(pin.get("swing") == "low" for pin in entry["pins"] if pin["direction"] == "input")
+    level = "VIN" if low_swing else "VDD"
     slews = [f"{slew * 1000:g} ps" for slew in CONSTRAINT_SLEWS]
+    opened, closed = ("0", "1") if active_low else ("1", "0")
+    opens, closes = ("falls", "rises") if active_low else ("rises", "falls")
+    closing = "rising" if active_low else "falling"
+    read = read_enable(output_entry) if output_entry.get("three_state") else None
     lines = ["Operation", "---------", "",
-             f"The latch is transparent while {enable} is 1, so {output} follows {data}. When {enable} falls the "
-             f"latch stores the value of {data}, and {output} holds it while {enable} is 0. Both inputs swing from "
-             f"0 V to VIN, and {output} swings from 0 V to VDD.", ""]
+             f"The latch is transparent while {enable} is {opened}, so {output} follows {data}. When {enable} "
+             f"{closes} the latch stores the value of {data}, and {output} holds it while {enable} is {closed}. "
+             + ("Both inputs swing from 0 V to VIN, and " if low_swing else "Every input swings from 0 V to VDD, and ")
+             + f"{output} swings from 0 V to VDD."]
+    if read:
+        lines[-1] += (f" {output} is driven while {read[0]} is {read[1]} and is in high impedance while {read[0]} is "
+                      f"{1 - read[1]}, so several cells can share one bitline.")
+    lines.append("")
 
     # Delays
     lines += ["Timing", "------", "",
               f"The figures are read from the Liberty files, which {run_note}. Delay runs from 50 % of the "
               f"input's own swing to 50 % of VDD, and transition from 20 % to 80 %. {data} to {output} is "
-              f"measured with {enable} held at VIN. {enable} to {output} is measured on the rising edge of "
-              f"{enable}, with {output} rising from a stored 0 and falling from a stored 1.", ""]
+              f"measured with {enable} held at {'0' if active_low else 'VIN'}. {enable} to {output} is measured on "
+              f"the {'falling' if active_low else 'rising'} edge of {enable}, with {output} rising from a stored 0 "
+              f"and falling from a stored 1." + (f" Both are measured with {read[0]} at {read[1]}." if read else ""),
+              ""]
     rows = []
     for corner, library in libraries:
         cell = library.one("cell", name)
-        for related, kind in ((data, "combinational"), (enable, "rising_edge")):
+        for related, kind in ((data, "combinational"), (enable, f"{'falling' if active_low else 'rising'}_edge")):
             group = timing_group(cell, output, related, kind)
             tables = {key: libparse.matrix(group.one(key)) for key in TIMING}
             for i, j in POINTS:
@@ -202,32 +218,41 @@ def latch_sections(name, entry, libraries, run_note):
                     "Fall transition"], rows)
     lines += [f"The tables end at max_transition {SLEWS[-1] * 1000:g} ps on {listing(inputs)} and max_capacitance "
               f"{LOADS[-1] * 1000:g} fF on {output}, at every corner.", ""]
+    if read:
+        lines += three_state_section(name, output, read[0], libraries)
 
     # Setup and hold
     lines += ["Setup and hold", "--------------", "",
-              f"Setup and hold are given against the falling edge of {enable}, from 50 % of VIN on {enable} to "
-              f"50 % of VIN on {data}. The setup time is the least time by which {data} must change before "
-              f"{enable} falls so that {output} takes the new value with its {data} to {output} delay at most "
+              f"Setup and hold are given against the {closing} edge of {enable}, from 50 % of {level} on {enable} "
+              f"to 50 % of {level} on {data}. The setup time is the least time by which {data} must change before "
+              f"{enable} {closes} so that {output} takes the new value with its {data} to {output} delay at most "
               f"{PUSH_OUT * 100:.0f} % longer than with {data} early. The hold time is the least time by which "
-              f"{data} must stay after {enable} falls so that {output} keeps the old value and never moves more "
+              f"{data} must stay after {enable} {closes} so that {output} keeps the old value and never moves more "
               f"than {GLITCH * 100:.0f} % of VDD off its rail. A negative setup time means that {data} may still "
-              f"change after {enable} falls, and a negative hold time that it may change before. Each table "
-              "holds at the corner's own VIN and a load of 1 fF, and the rows below give its entries for the "
-              "three slews of each pin.", ""]
+              f"change after {enable} {closes}, and a negative hold time that it may change before. Each table "
+              f"holds at {'the corner' + chr(39) + 's own VIN' if low_swing else 'the corner' + chr(39) + 's VDD'} "
+              "and a load of 1 fF, and the rows below give its entries for the three slews of each pin.", ""]
     for corner, library in libraries:
         cell = library.one("cell", name)
-        setup = timing_group(cell, data, enable, "setup_falling")
-        hold = timing_group(cell, data, enable, "hold_falling")
+        setup = timing_group(cell, data, enable, f"setup_{closing}")
+        hold = timing_group(cell, data, enable, f"hold_{closing}")
         tables = [libparse.matrix(group.one(f"{edge}_constraint")) for group in (setup, hold)
                   for edge in ("rise", "fall")]
-        lines += [f"{corner.name} at VIN {corner.vin:.1f} V:", ""]
+        lines += [f"{corner.name} at VIN {corner.vin:.1f} V:" if low_swing else f"{corner.name}:", ""]
         rows = [[slews[i], slews[j]] + [f"{values[i][j]:.2f} ns" for values in tables]
                 for i in range(len(slews)) for j in range(len(slews))]
         lines += table([f"{data} slew", f"{enable} slew", f"Setup, {data} rising", f"Setup, {data} falling",
                         f"Hold, {data} rising", f"Hold, {data} falling"], rows)
 
     # Hold at the highest VIN
-    lines += [f"The hold for a rising {data} grows with VIN, because the latch closes only when the {enable} "
+    if low_swing:
+        lines += hold_at_vin_section(name, data, enable, libraries, slews)
+    lines += pulse_and_power(name, entry, libraries, data, enable, active_low, output, inputs)
+    return lines
+
+
+def hold_at_vin_section(name, data, enable, libraries, slews):
+    lines = [f"The hold for a rising {data} grows with VIN, because the latch closes only when the {enable} "
               f"stage's slow edge has passed, while a rising {data} takes the fast edge of its own stage. Each "
               f"corner's tables hold only at its own VIN. The table below compares the first entry of the hold "
               f"for a rising {data} ({slews[0]} on both pins) at that VIN with the same entry at "
@@ -240,22 +265,36 @@ def latch_sections(name, entry, libraries, run_note):
         rows.append([corner.name, f"{corner.vin:.1f} V", f"{own:.2f} ns", f"{raised:.2f} ns",
                      f"{raised - own:+.2f} ns"])
     lines += table(["Corner", "Tables at VIN", "Hold there", f"Hold at VIN {HOLD_VIN:.1f} V", "Longer by"], rows)
+    return lines
 
+
+def pulse_and_power(name, entry, libraries, data, enable, active_low, output, inputs):
     # Pulse width
-    lines += [f"The narrowest {enable} pulse, between its 50 % points, writes either value and keeps it. A pulse "
-              "is never given as narrower than its own edges.", ""]
+    lines = [f"The narrowest {enable} pulse, between its 50 % points, writes either value and keeps it. A pulse "
+             "is never given as narrower than its own edges.", ""]
+    if active_low:
+        lines[-2] = lines[-2].replace(f"{enable} pulse", f"low pulse on {enable}")
+    edge = "fall" if active_low else "rise"
+    slews = [f"{slew * 1000:g} ps" for slew in CONSTRAINT_SLEWS]
     rows = []
     for corner, library in libraries:
         cell = library.one("cell", name)
-        widths = libparse.matrix(timing_group(cell, enable, enable, "min_pulse_width").one("rise_constraint"))[0]
+        widths = libparse.matrix(timing_group(cell, enable, enable, "min_pulse_width").one(f"{edge}_constraint"))[0]
         rows.append([corner.name] + [f"{width:.2f} ns" for width in widths])
     lines += table(["Corner"] + [f"{enable} slew {slew}" for slew in slews], rows)
 
     # Power
-    states = [(f"!{data}&!{enable}", f"{data} at 0, {enable} at 0"), (f"{data}&!{enable}", f"{data} at VIN, {enable} at 0"),
-              (f"!{data}&{enable}", f"{data} at 0, {enable} at VIN"), (f"{data}&{enable}", f"{data} at VIN, {enable} at VIN")]
+    if len(inputs) == 2 and all(pin.get("swing") == "low" for pin in entry["pins"] if pin["direction"] == "input"):
+        states = [(f"!{data}&!{enable}", f"{data} at 0, {enable} at 0"),
+                  (f"{data}&!{enable}", f"{data} at VIN, {enable} at 0"),
+                  (f"!{data}&{enable}", f"{data} at 0, {enable} at VIN"),
+                  (f"{data}&{enable}", f"{data} at VIN, {enable} at VIN")]
+    else:
+        states = [(group.attributes["when"], group.attributes["when"].replace("&", ", "))
+                  for group in libraries[0][1].one("cell", name).find("leakage_power")]
     lines += ["Power", "-----", "",
-              f"Static current is the supply current of each Liberty leakage state. With {enable} at 0 it is the "
+              f"Static current is the supply current of each Liberty leakage state. With {enable} at "
+              f"{1 if active_low else 0} it is the "
               f"mean of the currents with 0 and with 1 stored. Switching energy is the sum of the rise and fall "
               f"internal energy of {output} at {SLEWS[ENERGY_POINT[0]] * 1000:g} ps and "
               f"{LOADS[ENERGY_POINT[1]] * 1000:g} fF, less the standing current over each edge's window and, on "
@@ -271,4 +310,28 @@ def latch_sections(name, entry, libraries, run_note):
         rows.append(row)
     lines += table(["Corner", "Pin capacitance"] + [f"Static current, {text}" for _, text in states]
                    + [f"Switching energy, {output}"], rows)
+    return lines
+
+
+def three_state_section(name, output, read, libraries):
+    """Enable and disable delays of the read enable, and the output's capacitance with its driver off."""
+    lines = ["Three-state output", "------------------", "",
+             f"The enable delay runs from 50 % of {read} to 50 % of VDD on {output}, which starts from the opposite "
+             f"rail. The disable delay runs from 50 % of {read} to {output} moving {DISABLE_MOVE * 100:.0f} % of VDD "
+             f"off the level that its driver held against a pull of {PULL_OHMS / 1e3:.0f} kohm to the opposite "
+             f"rail, so it grows with the load. The capacitance of {output} is measured with its driver off, which "
+             "is how the other drivers on a shared line load it.", ""]
+    rows = []
+    for corner, library in libraries:
+        cell = library.one("cell", name)
+        on = timing_group(cell, output, read, "three_state_enable")
+        off = timing_group(cell, output, read, "three_state_disable")
+        tables = [libparse.matrix(group.one(key)) for group, key in
+                  ((on, "cell_rise"), (on, "cell_fall"), (off, "cell_rise"), (off, "cell_fall"))]
+        capacitance = float(cell.one("pin", output).attributes["capacitance"]) * 1000
+        for i, j in POINTS:
+            rows.append([corner.name, f"{SLEWS[i] * 1000:g} ps, {LOADS[j] * 1000:g} fF"]
+                        + [f"{values[i][j] * 1000:.0f} ps" for values in tables] + [f"{capacitance:.2f} fF"])
+    lines += table(["Corner", f"{read} slew, load", "Enable to 1", "Enable to 0", "Disable from 0",
+                    "Disable from 1", f"{output} capacitance"], rows)
     return lines

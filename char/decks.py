@@ -7,6 +7,9 @@ from .setup import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, kit_models, spice_options
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MARK = "@point"
 
+# Read-back step after an operating point: start and end of the edge and the stop, in ns
+READ_AT = (0.5, 0.55, 3.0)
+
 
 class DeckError(Exception):
     pass
@@ -172,7 +175,8 @@ def pwl(level, events):
 @dataclass
 class Run:
     """One transient of a sequence deck: PWL text a source, load in pF, stop and largest step in ns, the
-    measure lines that follow it, and the file to which wrnodev writes the last node voltages, if any."""
+    measure lines that follow it (a line that begins with let is a control line of its own), and the file to
+    which wrnodev writes the last node voltages, if any."""
     key: tuple
     waves: dict
     load: float
@@ -182,19 +186,20 @@ class Run:
     nodes: str = ""
 
 
-def sequence_deck(cell, netlist, pins, corner, title, output, runs):
-    """One transient a run, each with its own input waves, load and measures."""
+def sequence_deck(cell, netlist, pins, corner, title, output, runs, extra=()):
+    """One transient a run, each with its own input waves, load and measures. A wave may drive a node that
+    is not a pin, and extra lines such as a pull on the output go before the control block."""
     nodes = {pin: pin.lower() for pin in pins}
     nodes.update({"VDD": "vdd", "VSS": "vss"})
     lines = header(f"{cell} {title} at {corner.name}", corner, netlist)
-    lines += [f"V{pin} {nodes[pin]} 0 PWL(0 0 1 0)" for pin in runs[0].waves]
-    lines += [instance(cell, pins, nodes), f"CL {nodes[output]} 0 1f", ".control"]
+    lines += [f"V{pin} {nodes.get(pin, pin.lower())} 0 PWL(0 0 1 0)" for pin in runs[0].waves]
+    lines += [instance(cell, pins, nodes), f"CL {nodes[output]} 0 1f", *extra, ".control"]
     for run in runs:
         lines.append(f"echo {MARK} {run.key[0]} {run.key[1]}")
         lines.append(f"alter cl = {run.load * 1e-12:.6e}")
         lines += [f"alter @v{pin.lower()}[pwl] = [ {wave} ]" for pin, wave in run.waves.items()]
         lines.append(f"tran {run.step / 10:.6g}n {run.stop:.6g}n 0 {run.step:.6g}n")
-        lines += [f"meas tran {line}" for line in run.measures]
+        lines += [line if line.startswith("let ") else f"meas tran {line}" for line in run.measures]
         if run.nodes:
             lines.append(f"wrnodev {run.nodes}")
         lines.append("destroy all")
@@ -202,11 +207,14 @@ def sequence_deck(cell, netlist, pins, corner, title, output, runs):
     return "\n".join(lines) + "\n"
 
 
-def held_deck(cell, netlist, pins, corner, states, guesses, output):
+def held_deck(cell, netlist, pins, corner, states, guesses, output, reads=None):
     """One operating point of every state at once. Each instance starts from the node voltages that wrnodev
     wrote at the end of the transient that set its stored value, as sign-off's leakage check does.
 
-    states is a list of dicts pin -> volts; guesses holds the wrnodev text of each state or ''."""
+    states is a list of dicts pin -> volts; guesses holds the wrnodev text of each state or ''. reads maps
+    the index of a state whose output floats to the pins and volts that a short transient after the
+    operating point steps to, so that the output shows the stored value; its level is printed at (index, 1)."""
+    reads = reads or {}
     ports = {pin: pin.lower() for pin in pins}
     lines = header(f"{cell} held states at {corner.name}", corner, netlist)
 
@@ -217,7 +225,12 @@ def held_deck(cell, netlist, pins, corner, states, guesses, output):
         nodes = {pin: f"s{index}_{name}" for pin, name in ports.items()}
         nodes["VSS"] = "vss"
         lines.append(f"VDD{index} {nodes['VDD']} 0 {{vdd}}")
-        lines += [f"V{pin}{index} {nodes[pin]} 0 {volts:g}" for pin, volts in state.items()]
+        for pin, volts in state.items():
+            if pin in reads.get(index, {}):
+                lines.append(f"V{pin}{index} {nodes[pin]} 0 PWL(0 {volts:g} {READ_AT[0]}n {volts:g} "
+                             f"{READ_AT[1]}n {reads[index][pin]:g})")
+            else:
+                lines.append(f"V{pin}{index} {nodes[pin]} 0 {volts:g}")
         lines.append(f"XS{index} {' '.join(nodes[pin] for pin in pins)} {cell}")
         outside = {ports[pin]: nodes[pin] for pin in pins if pin not in state and pin not in ("VDD", "VSS")}
         for name, volts in re.findall(r"^\.ic v\(([^)\s]+)\)\s*=\s*(\S+)", guess, re.M):
@@ -229,15 +242,26 @@ def held_deck(cell, netlist, pins, corner, states, guesses, output):
     for index in range(len(states)):
         lines += [f"echo {MARK} {index} 0", f"let supply = -i(vdd{index})", f"let level = v(s{index}_{output.lower()})",
                   "print supply", "print level"]
+    if reads:
+        lines.append(f"tran {READ_AT[2] / 50:g}n {READ_AT[2]:g}n")
+        for index in sorted(reads):
+            lines += [f"echo {MARK} {index} 1", f"meas tran level find v(s{index}_{output.lower()}) at={READ_AT[2]:g}n"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def closing_deck(cell, netlist, pins, corner, data, enable, states, output, steps=100):
+def closing_deck(cell, netlist, pins, corner, data, enable, states, output, steps=100, opened=None, closed=0.0,
+                 held=None):
     """Operating points reached by continuation: one DC sweep opens the latch with D at the stored level,
-    lowers EN to 0 and then moves D to its own level, each point starting from the one before.
+    moves EN to its closed level and then moves D to its own level, each point starting from the one before.
 
-    states is a list of (stored volts, D volts)."""
+    states is a list of (stored volts, D volts); EN opens at opened volts (VIN unless given) and closes at
+    closed, and held gives the volts of any other input."""
+    opened = corner.vin if opened is None else opened
+    if closed:
+        moving = f"{closed:g} * max(0, min(1, v(sweep)))"
+    else:
+        moving = f"{opened:g} * max(0, min(1, 1 - v(sweep)))"
     ports = {pin: pin.lower() for pin in pins}
     lines = header(f"{cell} closing sweep at {corner.name}", corner, netlist)
     lines.append("VSWEEP sweep 0 0")
@@ -245,9 +269,10 @@ def closing_deck(cell, netlist, pins, corner, data, enable, states, output, step
         nodes = {pin: f"s{index}_{name}" for pin, name in ports.items()}
         nodes["VSS"] = "vss"
         lines += [f"VDD{index} {nodes['VDD']} 0 {{vdd}}",
-                  f"B{enable}{index} {nodes[enable]} 0 V = {corner.vin:g} * max(0, min(1, 1 - v(sweep)))",
+                  f"B{enable}{index} {nodes[enable]} 0 V = {moving}",
                   f"B{data}{index} {nodes[data]} 0 V = {stored:g} + {level - stored:g} * max(0, min(1, v(sweep) - 1))",
                   f"XS{index} {' '.join(nodes[pin] for pin in pins)} {cell}"]
+        lines += [f"V{pin}{index} {nodes[pin]} 0 {volts:g}" for pin, volts in (held or {}).items()]
     lines += [".control", f"dc vsweep 0 2 {2 / steps:g}", "let last = length(v(sweep)) - 1"]
     for index in range(len(states)):
         lines += [f"echo {MARK} {index} 0", f"let supply = -i(vdd{index})[last]",

@@ -1,8 +1,9 @@
 # Latch measurements
 import copy
+import itertools
 from dataclasses import replace
 
-from . import decks, search
+from . import decks, search, tristate
 from .run import RunError
 from .setup import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, SLEWS
 
@@ -38,6 +39,12 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
+def enable_pin(latch_entry):
+    """The enable pin of a latch entry and whether it opens the latch at 0."""
+    enable = latch_entry["enable"]
+    return enable.lstrip("!"), enable.startswith("!")
+
+
 class Sequence:
     """Input edges of one transient, by the middle of each edge in ns."""
 
@@ -60,8 +67,12 @@ class Latch:
     def __init__(self, cell, entry, corner, pins):
         self.cell, self.corner, self.pins = cell, corner, pins
         latch = entry["latch"]
-        self.data, self.enable = latch["data_in"], latch["enable"]
+        self.data = latch["data_in"]
+        self.enable, self.active_low = enable_pin(latch)
         self.output = next(pin["name"] for pin in entry["pins"] if pin["direction"] == "output")
+        self.low_swing = {pin["name"] for pin in entry["pins"] if pin.get("swing") == "low"}
+        self.others = [pin["name"] for pin in entry["pins"]
+                       if pin["direction"] == "input" and pin["name"] not in (self.data, self.enable)]
         self.vin = corner.vin
         self.scale = None
         self.reference = {}
@@ -72,18 +83,51 @@ class Latch:
         other.corner, other.vin = replace(self.corner, vin=vin), vin
         return other
 
+    def swing(self, pin):
+        return self.vin if pin in self.low_swing else self.corner.vdd
+
+    @property
+    def high(self):
+        """The swing of D."""
+        return self.swing(self.data)
+
+    @property
+    def opened(self):
+        return 0.0 if self.active_low else self.swing(self.enable)
+
+    @property
+    def closed(self):
+        return self.swing(self.enable) if self.active_low else 0.0
+
+    @property
+    def opening(self):
+        return "fall" if self.active_low else "rise"
+
+    @property
+    def opening_edge(self):
+        """The Liberty timing type of the opening edge."""
+        return "falling_edge" if self.active_low else "rising_edge"
+
+    def held(self):
+        """Other inputs, such as a read enable, at 1 in volts."""
+        return {pin: self.swing(pin) for pin in self.others}
+
+    def levels(self, data, enable):
+        return {self.data: data, self.enable: enable, **self.held()}
+
     def window(self, *slews):
         """Settling time after the last edge of a constraint or pulse transient, in ns."""
         return 4 * self.scale + 2 * max(ramp(slew) for slew in slews) + 2.0
 
     def measure_edge(self, name, start, width, output_edge, hold):
-        """The arc measures of a rising EN, named as the shifter's."""
+        """The arc measures of an opening EN, named as the shifter's."""
         vdd, node, source = self.corner.vdd, self.output.lower(), self.enable.lower()
         high, low = vdd * SLEW_HIGH, vdd * SLEW_LOW
         upper, lower = (high, low) if output_edge == "rise" else (low, high)
         stop = start + width
         return [
-            f"delay_{name} trig v({source}) val={self.vin * DELAY_SHARE:g} td={start:.6g}n rise=1 "
+            f"delay_{name} trig v({source}) val={self.swing(self.enable) * DELAY_SHARE:g} td={start:.6g}n "
+            f"{self.opening}=1 "
             f"targ v({node}) val={vdd * DELAY_SHARE:g} td={start:.6g}n {output_edge}=1",
             f"slew_{name} trig v({node}) val={lower:g} td={start:.6g}n {output_edge}=1 "
             f"targ v({node}) val={upper:g} td={start:.6g}n {output_edge}=1",
@@ -99,16 +143,16 @@ class Latch:
         first, and D moves a whole window after EN falls, well past the hold."""
         hold = decks.window(slew, load, scale)
         width = ramp(slew) + hold
-        sequence = Sequence({self.data: 0.0, self.enable: self.vin})
+        sequence = Sequence(self.levels(0.0, self.opened))
         start = 0.1
         measures = []
-        for name, level, output_edge in (("a", self.vin, "rise"), ("b", 0.0, "fall")):
-            closed = sequence.edge(self.enable, start + ramp(slew) / 2, slew, 0.0)
+        for name, level, output_edge in (("a", self.high, "rise"), ("b", 0.0, "fall")):
+            closed = sequence.edge(self.enable, start + ramp(slew) / 2, slew, self.closed)
             moved = closed + width + ramp(PREP_SLEW) / 2
             sequence.edge(self.data, moved, PREP_SLEW, level)
-            opened = sequence.edge(self.enable, moved + hold + ramp(slew) / 2, slew, self.vin)
+            opened = sequence.edge(self.enable, moved + hold + ramp(slew) / 2, slew, self.opened)
             measures += self.measure_edge(name, opened, width, output_edge, hold)
-            # Take the charge of the closing edge for EN's fall capacitance
+            # Take the charge of the closing edge for EN's capacitance on that edge
             if name == "b":
                 measures[-1] = f"input_b integ i(v{self.enable.lower()}) from={closed:.6g}n to={closed + width:.6g}n"
             start = opened + width
@@ -117,9 +161,9 @@ class Latch:
     # Setup, hold and pulse width
 
     def constraint_run(self, key, kind, edge, slews, value):
-        """D moves value ns before EN falls (setup) or after it (hold), from a stored level that D held."""
+        """D moves value ns before EN closes (setup) or after it (hold), from a stored level that D held."""
         data_slew, enable_slew = slews
-        old, new = (0.0, self.vin) if edge == "rise" else (self.vin, 0.0)
+        old, new = (0.0, self.high) if edge == "rise" else (self.high, 0.0)
         first = 0.2 + max(ramp(data_slew), ramp(enable_slew)) / 2
         if kind == "setup":
             data_at = first + max(0.0, -value)
@@ -127,15 +171,15 @@ class Latch:
         else:
             enable_at = first + max(0.0, -value)
             data_at = enable_at + value
-        sequence = Sequence({self.data: old, self.enable: self.vin})
+        sequence = Sequence(self.levels(old, self.opened))
         sequence.edge(self.data, data_at, data_slew, new)
-        sequence.edge(self.enable, enable_at, enable_slew, 0.0)
+        sequence.edge(self.enable, enable_at, enable_slew, self.closed)
         hold = self.window(data_slew, enable_slew)
         stop = max(sequence.last.values()) + hold
         vdd, node = self.corner.vdd, self.output.lower()
         measures = [f"final find v({node}) at={stop - hold / 100:.6g}n"]
         if kind == "setup":
-            measures.append(f"delay trig v({self.data.lower()}) val={self.vin * DELAY_SHARE:g} {edge}=1 "
+            measures.append(f"delay trig v({self.data.lower()}) val={self.high * DELAY_SHARE:g} {edge}=1 "
                             f"targ v({node}) val={vdd * DELAY_SHARE:g} {edge}=1")
         else:
             measures.append(f"swing {'max' if edge == 'rise' else 'min'} v({node}) from=0 to={stop:.6g}n")
@@ -159,14 +203,14 @@ class Latch:
     def pulse_run(self, key, slew, width_ns):
         """Write 1 over 0 and then 0 over 1, each with an EN pulse of width_ns between its 50 % points."""
         hold = self.window(slew)
-        sequence = Sequence({self.data: 0.0, self.enable: self.vin})
+        sequence = Sequence(self.levels(0.0, self.opened))
         node = self.output.lower()
-        at = sequence.edge(self.enable, 0.2 + ramp(PREP_SLEW) / 2, PREP_SLEW, 0.0) + ramp(PREP_SLEW) + hold
+        at = sequence.edge(self.enable, 0.2 + ramp(PREP_SLEW) / 2, PREP_SLEW, self.closed) + ramp(PREP_SLEW) + hold
         measures = []
-        for name, level in (("high", self.vin), ("low", 0.0)):
+        for name, level in (("high", self.high), ("low", 0.0)):
             sequence.edge(self.data, at, PREP_SLEW, level)
-            sequence.edge(self.enable, at + hold, slew, self.vin)
-            sequence.edge(self.enable, at + hold + width_ns, slew, 0.0)
+            sequence.edge(self.enable, at + hold, slew, self.opened)
+            sequence.edge(self.enable, at + hold + width_ns, slew, self.closed)
             at = sequence.last[self.enable] + hold
             measures.append(f"{name} find v({node}) at={at:.6g}n")
             at += ramp(PREP_SLEW)
@@ -181,13 +225,13 @@ class Latch:
     # Input energy while Q stands
 
     def data_power_run(self, i, slew):
-        """D rises and falls with EN held at 0 from the operating point on, so that no tail of a closing EN
+        """D rises and falls with EN held closed from the operating point on, so that no tail of a closing EN
         lies in the windows. Q keeps whichever value the operating point holds."""
         hold = decks.window(slew, CONSTRAINT_LOAD)
         width = ramp(slew) + hold
-        sequence = Sequence({self.data: 0.0, self.enable: 0.0})
+        sequence = Sequence(self.levels(0.0, self.closed))
         at, measures = 0.2, []
-        for name, level in (("a", self.vin), ("b", 0.0)):
+        for name, level in (("a", self.high), ("b", 0.0)):
             start = sequence.edge(self.data, at + ramp(slew) / 2, slew, level)
             measures += self.energy_measures(name, start, width, hold)
             at = start + width
@@ -196,16 +240,16 @@ class Latch:
         return decks.Run((i, 0), sequence.waves(), CONSTRAINT_LOAD, at, width / ENERGY_STEPS, measures)
 
     def enable_power_run(self, i, slew):
-        """EN falls and rises with D and Q at 0 (edges a and b), then at 1 (edges c and d)."""
+        """EN closes and opens with D and Q at 0 (edges a and b), then at 1 (edges c and d)."""
         hold = decks.window(slew, CONSTRAINT_LOAD)
         width = ramp(slew) + hold
-        sequence = Sequence({self.data: 0.0, self.enable: self.vin})
+        sequence = Sequence(self.levels(0.0, self.opened))
         at, measures, moved = 0.2, [], 0.0
-        for names, level in (("ab", 0.0), ("cd", self.vin)):
+        for names, level in (("ab", 0.0), ("cd", self.high)):
             if level:
                 moved = sequence.edge(self.data, at + ramp(PREP_SLEW) / 2, PREP_SLEW, level)
                 at += ramp(PREP_SLEW) + hold
-            for name, enable in zip(names, (0.0, self.vin)):
+            for name, enable in zip(names, (self.closed, self.opened)):
                 start = sequence.edge(self.enable, at + ramp(slew) / 2, slew, enable)
                 measures += self.energy_measures(name, start, width, hold)
                 at = start + width
@@ -227,12 +271,12 @@ class Latch:
     # Held states
 
     def stored_run(self, index, data, stored, name):
-        """Write stored with EN at VIN, close EN, then set D; wrnodev keeps the node voltages."""
+        """Write stored with EN open, close EN, then set D; wrnodev keeps the node voltages."""
         hold = self.window(PREP_SLEW)
-        sequence = Sequence({self.data: stored * self.vin, self.enable: self.vin})
-        at = sequence.edge(self.enable, 0.2 + ramp(PREP_SLEW) / 2, PREP_SLEW, 0.0) + ramp(PREP_SLEW) + hold
+        sequence = Sequence(self.levels(stored * self.high, self.opened))
+        at = sequence.edge(self.enable, 0.2 + ramp(PREP_SLEW) / 2, PREP_SLEW, self.closed) + ramp(PREP_SLEW) + hold
         if data != stored:
-            sequence.edge(self.data, at, PREP_SLEW, data * self.vin)
+            sequence.edge(self.data, at, PREP_SLEW, data * self.high)
         stop = at + 2 * hold
         return decks.Run((index, 0), sequence.waves(), CONSTRAINT_LOAD, stop, hold / 20,
                          [f"level find v({self.output.lower()}) at={stop - hold / 100:.6g}n"], name)
@@ -243,7 +287,7 @@ def characterise(pool, cell, entry, corner, netlist):
 
     pins = measure.netlist_pins(netlist, cell)
     latch = Latch(cell, entry, corner, pins)
-    data, enable, output, vin = latch.data, latch.enable, latch.output, corner.vin
+    data, enable, output = latch.data, latch.enable, latch.output
     result = measure.CellResult(cell, corner)
     init = decks.spiceinit(corner)
 
@@ -252,16 +296,22 @@ def characterise(pool, cell, entry, corner, netlist):
 
     # Measure D to Q with EN held open
     def data_deck(rows):
-        return decks.arc_deck(cell, netlist, pins, corner, data, output, vin, "positive", rows, held={enable: vin})
+        return decks.arc_deck(cell, netlist, pins, corner, data, output, latch.high, "positive", rows,
+                              held={enable: latch.opened, **latch.held()})
 
     # Measure EN to Q from the other stored value
     def enable_deck(rows):
         return sequence(f"{enable} to {output}", [latch.enable_run(*row) for row in rows])
 
+    opening = measure.Arc(enable, output, "non", kind=latch.opening_edge)
     for related, build, arc in ((data, data_deck, measure.Arc(data, output, "positive")),
-                                (enable, enable_deck, measure.Arc(enable, output, "non", kind="rising_edge"))):
+                                (enable, enable_deck, opening)):
         points, transients = measure.arc_points(pool, cell, corner, f"{related}_{output}", build)
-        arc.tables, capacitance = measure.tables(points, corner, vin, "positive")
+        arc.tables, capacitance = measure.tables(points, corner, latch.swing(related), "positive")
+
+        # Give an enable that opens at 0 its charge by the direction of each edge
+        if related == enable and latch.active_low:
+            capacitance = {"rise": capacitance["fall"], "fall": capacitance["rise"]}
         result.capacitance[related] = capacitance
         result.arcs.append(arc)
         result.counts["delay"] = result.counts.get("delay", 0) + transients
@@ -274,6 +324,8 @@ def characterise(pool, cell, entry, corner, netlist):
     constraints(pool, latch, result, sequence, init)
     result.counts["energy"] = input_power(pool, latch, result, sequence, init)
     result.counts["leakage"] = held_states(pool, latch, result, sequence, netlist, init)
+    if any(pin.get("three_state") for pin in entry["pins"]):
+        tristate.characterise(pool, latch, entry, result, netlist, init)
     result.transients = sum(result.counts.values())
     return result
 
@@ -305,7 +357,8 @@ def constraints(pool, latch, result, sequence, init):
     searches["pulse", "rise"] = search.table((1, len(CONSTRAINT_SLEWS)), (0.0, PULSE_RANGE * scale), half_width,
                                              shift=change, floor=pulse_floor)
     raised = latch.at_vin(HOLD_VIN)
-    if corner.vin != HOLD_VIN:
+    at_vin = bool(latch.low_swing)
+    if at_vin and corner.vin != HOLD_VIN:
         searches["hold_at_vin", "rise"] = search.first_entry(*first)
 
     def probe(name, request):
@@ -343,8 +396,9 @@ def constraints(pool, latch, result, sequence, init):
     for (kind, edge), (values, _) in ((name, found[name]) for name in found if name[0] in ("setup", "hold")):
         result.constraints[kind, edge] = [[values[i, j] for j in range(size)] for i in range(size)]
     result.pulse = [found["pulse", "rise"][0][0, j] for j in range(size)]
-    result.hold_at_vin = {corner.vin: result.constraints["hold", "rise"][0][0]}
-    if corner.vin != HOLD_VIN:
+    if at_vin:
+        result.hold_at_vin = {corner.vin: result.constraints["hold", "rise"][0][0]}
+    if at_vin and corner.vin != HOLD_VIN:
         result.hold_at_vin[HOLD_VIN] = found["hold_at_vin", "rise"][0]
     result.counts.update(counts)
     return sum(counts.values())
@@ -355,9 +409,14 @@ def input_power(pool, latch, result, sequence, init):
     charge over the edge's window less the current at the window's end over the window, as in the delay
     tables, and the tail of an edge that outlasts its window is left out."""
     transients = 0
-    for pin, build, names in ((latch.data, latch.data_power_run, {"!" + latch.enable: "ab"}),
+    held = "".join(f"&{pin}" for pin in latch.others)
+    closed = (latch.enable if latch.active_low else "!" + latch.enable) + held
+    first, second = ("ba", "dc") if latch.active_low else ("ab", "cd")
+    # Name each pin's edges (falling, rising); D rises in window a and falls in window b
+    for pin, build, names in ((latch.data, latch.data_power_run, {closed: "ba"}),
                               (latch.enable, latch.enable_power_run,
-                               {f"!{latch.data}&!{latch.output}": "ab", f"{latch.data}&{latch.output}": "cd"})):
+                               {f"!{latch.data}&!{latch.output}{held}": first,
+                                f"{latch.data}&{latch.output}{held}": second})):
         runs = [build(i, slew) for i, slew in enumerate(SLEWS)]
         text = pool.run(f"{latch.cell}_{pin}_power_{latch.corner.name}", sequence(f"{pin} energy", runs), init)
         transients += len(runs)
@@ -387,10 +446,11 @@ def input_power(pool, latch, result, sequence, init):
 
 
 def held_states(pool, latch, result, sequence, netlist, init):
-    """Leakage of every state of D and EN, from operating points. With EN at 0 each stored value is written
-    by a transient whose last node voltages start the operating point, and the Liberty takes the mean of
-    the two stored values. Where that operating point loses the value, a DC sweep that closes the latch
-    gives it; where that loses it too, the corner fails."""
+    """Leakage of every state of D, EN and any other input, from operating points. With EN closed each stored
+    value is written by a transient whose last node voltages start the operating point, and the Liberty takes
+    the mean of the two stored values. Where that operating point loses the value, a DC sweep that closes the
+    latch gives it; where that loses it too, the corner fails. A state that holds another input at 0, such as
+    a read enable, has its stored value read back by raising that input after the operating point."""
     corner, vdd = latch.corner, latch.corner.vdd
     runs = [latch.stored_run(index, data, stored, f"stored{index}.ic") for index, (data, stored) in enumerate(LEAKAGE_STATES)]
     text = pool.run(f"{latch.cell}_stored_{corner.name}", sequence("stored values", runs), init)
@@ -406,21 +466,41 @@ def held_states(pool, latch, result, sequence, netlist, init):
         except OSError as error:
             raise RunError(f"{latch.cell} at {corner.name}: cannot read {path}: {error.strerror}") from None
 
-    # Solve closed and open states together
-    states = [({latch.data: data * latch.vin, latch.enable: 0.0}, stored) for data, stored in LEAKAGE_STATES]
-    states += [({latch.data: data * latch.vin, latch.enable: latch.vin}, data) for data in (0, 1)]
+    # Solve closed and open states of every level of the other inputs together
+    groups = [dict(zip(latch.others, levels)) for levels in itertools.product((1, 0), repeat=len(latch.others))]
+    states, reads = [], {}
+    for held in groups:
+        volts = {pin: level * latch.swing(pin) for pin, level in held.items()}
+        first = len(states)
+        states += [({latch.data: data * latch.high, latch.enable: latch.closed, **volts}, stored)
+                   for data, stored in LEAKAGE_STATES]
+        states += [({latch.data: data * latch.high, latch.enable: latch.opened, **volts}, data) for data in (0, 1)]
+        raised = {pin: latch.swing(pin) for pin, level in held.items() if not level}
+        if raised:
+            reads.update({index: raised for index in range(first, len(states))})
+    # Start the open states of a cell with other inputs from the runs that wrote their value, because from a
+    # blank start Newton fails on them and the gmin stepping that follows loses every stored value
+    opening = [guesses[LEAKAGE_STATES.index((data, data))] for data in (0, 1)] if latch.others else [""] * 2
     deck = decks.held_deck(latch.cell, netlist, latch.pins, corner, [state for state, _ in states],
-                           guesses + [""] * 2, latch.output)
+                           (guesses + opening) * len(groups), latch.output, reads)
     text = pool.run(f"{latch.cell}_leakage_{corner.name}", deck, init)
-    found = held_values(decks.parse(text, ("supply", "level"), len(states)), [stored for _, stored in states], vdd)
-    closed_count = len(LEAKAGE_STATES)
-    if None in found[closed_count:]:
-        raise RunError(f"{latch.cell} leakage at {corner.name}: an open state's operating point does not follow D")
+    parsed = decks.parse(text, ("supply", "level"), len(states) + len(reads))
+    found = held_values(read_back(parsed, len(states), reads), [stored for _, stored in states], vdd)
+    size, closed_count = len(LEAKAGE_STATES) + 2, len(LEAKAGE_STATES)
+    for group, held in enumerate(groups):
+        if None in found[group * size + closed_count:(group + 1) * size]:
+            raise RunError(f"{latch.cell} leakage at {corner.name}: an open state's operating point does not "
+                           f"follow D{describe(held)}")
     lost = [index for index, value in enumerate(found) if value is None]
+    unswept = [index for index in lost if index in reads]
+    if unswept:
+        data, stored = LEAKAGE_STATES[unswept[0] % size]
+        raise RunError(f"{latch.cell} leakage at {corner.name}: the operating point loses {stored} with D at {data}"
+                       f"{describe(groups[unswept[0] // size])}")
     if lost:
-        swept = [(LEAKAGE_STATES[index][1] * latch.vin, LEAKAGE_STATES[index][0] * latch.vin) for index in lost]
+        swept = [(LEAKAGE_STATES[index][1] * latch.high, LEAKAGE_STATES[index][0] * latch.high) for index in lost]
         deck = decks.closing_deck(latch.cell, netlist, latch.pins, corner, latch.data, latch.enable, swept,
-                                  latch.output)
+                                  latch.output, opened=latch.opened, closed=latch.closed, held=latch.held())
         text = pool.run(f"{latch.cell}_closing_{corner.name}", deck, init)
         again = held_values(decks.parse(text, ("supply", "level"), len(lost)),
                             [LEAKAGE_STATES[index][1] for index in lost], vdd)
@@ -430,14 +510,41 @@ def held_states(pool, latch, result, sequence, netlist, init):
                 raise RunError(f"{latch.cell} leakage at {corner.name}: no operating point keeps {stored} with D "
                                f"at {data}")
             found[index] = value
-    closed = dict(zip(LEAKAGE_STATES, found))
-    for data in (0, 1):
-        pair = [closed[data, 0], closed[data, 1]]
-        result.stored[data] = pair
-        result.leakage.append(({latch.data: data, latch.enable: 0}, sum(pair) / 2))
-    for offset, data in enumerate((0, 1)):
-        result.leakage.append(({latch.data: data, latch.enable: 1}, found[closed_count + offset]))
+    closed_bit = int(latch.active_low)
+    for group, held in enumerate(groups):
+        closed = dict(zip(LEAKAGE_STATES, found[group * size:]))
+        for data in (0, 1):
+            pair = [closed[data, 0], closed[data, 1]]
+            state = {latch.data: data, latch.enable: closed_bit, **held}
+            if group == 0:
+                result.stored[data] = pair
+            result.stored[stored_key(state)] = pair
+            result.leakage.append((state, sum(pair) / 2))
+        for offset, data in enumerate((0, 1)):
+            result.leakage.append(({latch.data: data, latch.enable: 1 - closed_bit, **held},
+                                   found[group * size + closed_count + offset]))
     return len(runs)
+
+
+def stored_key(state):
+    return tuple(sorted(state.items()))
+
+
+def describe(held):
+    return "".join(f" and {pin} at {level}" for pin, level in held.items())
+
+
+def read_back(parsed, count, reads):
+    """Operating points with the level of each read-back state replaced by the level read after it."""
+    found = {}
+    for index in range(count):
+        values = dict(parsed[(index, 0)])
+        if index in reads:
+            values.pop("level", None)
+            if "level" in parsed[(index, 1)]:
+                values["level"] = parsed[(index, 1)]["level"]
+        found[(index, 0)] = values
+    return found
 
 
 def held_values(parsed, levels, vdd):

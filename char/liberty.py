@@ -1,6 +1,7 @@
 # Liberty writer
-from .latch import CONSTRAINT_SLEWS, HOLD_VIN
+from .latch import CONSTRAINT_SLEWS, HOLD_VIN, enable_pin, stored_key
 from .setup import DELAY_SHARE, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS
+from .tristate import DISABLE_MOVE, PULL_OHMS
 
 TEMPLATE = "delay_7x7"
 POWER = "energy_7x7"
@@ -8,6 +9,8 @@ CONSTRAINT = "constraint_3x3"
 PULSE = "pulse_3"
 PASSIVE = "energy_7"
 HOLD_AT_VIN = "hold_rise_at_vin_1v0"
+DISABLE_NOTE = (f"from 50 % of the enable's edge to the output moving {DISABLE_MOVE * 100:.0f} % of VDD off its "
+                f"driven level, pulled by {PULL_OHMS / 1e3:.0f} kohm to the opposite rail")
 
 
 def numbers(values, digits=6):
@@ -39,6 +42,7 @@ def cell_text(result, entry, area):
         lines += ["    dont_touch : true;", "    dont_use : true;", "  }"]
         return lines
     latch = entry.get("latch")
+    enable, active_low = enable_pin(latch) if latch else (None, False)
     if result.hold_at_vin:
         lines.append(f"    {HOLD_AT_VIN} : {result.hold_at_vin[HOLD_VIN]:.6g};")
     if result.leakage:
@@ -46,8 +50,8 @@ def cell_text(result, entry, area):
         lines.append(f"    cell_leakage_power : {mean:.6g};")
         for state, value in result.leakage:
             lines += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {value:.6g};"]
-            if latch and not state[latch["enable"]]:
-                zero, one = result.stored[state[latch["data_in"]]]
+            if latch and state[enable] == int(active_low):
+                zero, one = result.stored.get(stored_key(state)) or result.stored[state[latch["data_in"]]]
                 lines.append(f"      /* mean of {zero:.6g} with 0 stored and {one:.6g} with 1 stored */")
             lines.append("    }")
     if entry.get("dont_use"):
@@ -56,7 +60,7 @@ def cell_text(result, entry, area):
         name = pin["name"]
         lines.append(f"    pin ({name}) {{")
         if pin["direction"] == "input":
-            if latch and name == latch["enable"]:
+            if latch and name == enable:
                 lines.append("      clock : true;")
             lines.append("      direction : input;")
             if pin.get("swing") == "low":
@@ -67,10 +71,13 @@ def cell_text(result, entry, area):
             lines.append(f"      fall_capacitance : {capacitance['fall']:.6g};")
             lines.append(f"      max_transition : {SLEWS[-1]:g};")
             if latch and name == latch["data_in"]:
-                lines += constraint_text(result, latch["enable"])
-            if latch and name == latch["enable"] and result.pulse:
+                lines += constraint_text(result, enable, "rising" if active_low else "falling")
+            if latch and name == enable and result.pulse:
                 lines += ["      timing () {", f'        related_pin : "{name}";', "        timing_type : min_pulse_width;"]
-                lines += table("rise_constraint", PULSE, [result.pulse], 8, CONSTRAINT_SLEWS, None)
+
+                # Give the width of an open pulse, which is a low pulse when EN opens at 0
+                edge = "fall" if active_low else "rise"
+                lines += table(f"{edge}_constraint", PULSE, [result.pulse], 8, CONSTRAINT_SLEWS, None)
                 lines.append("      }")
             for group_when, rise, fall in result.input_power.get(name, []):
                 lines += ["      internal_power () {", f'        when : "{group_when}";']
@@ -80,15 +87,27 @@ def cell_text(result, entry, area):
         else:
             lines.append("      direction : output;")
             lines.append(f'      function : "{pin["function"]}";')
+            if pin.get("three_state"):
+                capacitance = result.capacitance[name]
+                lines += [f'      three_state : "{pin["three_state"]}";',
+                          "      /* capacitance with the driver off */",
+                          f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2:.6g};",
+                          f"      rise_capacitance : {capacitance['rise']:.6g};",
+                          f"      fall_capacitance : {capacitance['fall']:.6g};"]
             lines.append(f"      max_capacitance : {LOADS[-1]:g};")
             for arc in result.arcs:
                 if arc.output != name:
                     continue
                 lines += ["      timing () {", f'        related_pin : "{arc.related}";',
                           f"        timing_sense : {arc.sense}_unate;", f"        timing_type : {arc.kind};"]
+                if arc.kind == "three_state_disable":
+                    lines.append(f"        /* {DISABLE_NOTE} */")
                 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += table(key, TEMPLATE, arc.tables[key], 8)
+                    if key in arc.tables:
+                        lines += table(key, TEMPLATE, arc.tables[key], 8)
                 lines.append("      }")
+                if "rise_power" not in arc.tables:
+                    continue
                 lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
                 for key in ("rise_power", "fall_power"):
                     lines += table(key, POWER, arc.tables[key], 8)
@@ -101,12 +120,13 @@ def cell_text(result, entry, area):
     return lines
 
 
-def constraint_text(result, related):
+def constraint_text(result, related, closing="falling"):
     lines = []
     for kind in ("hold", "setup"):
         if (kind, "rise") not in result.constraints:
             continue
-        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind}_falling;"]
+        lines += ["      timing () {", f'        related_pin : "{related}";',
+                  f"        timing_type : {kind}_{closing};"]
         for edge in ("rise", "fall"):
             lines += table(f"{edge}_constraint", CONSTRAINT, result.constraints[kind, edge], 8, CONSTRAINT_SLEWS,
                            CONSTRAINT_SLEWS)

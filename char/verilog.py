@@ -2,6 +2,8 @@
 import re
 
 from . import libparse
+from .latch import enable_pin
+from .tristate import read_enable
 
 SPECIFY_POINT = (3, 3)
 CONSTRAINT_POINT = (1, 1)
@@ -31,28 +33,56 @@ def constraint(cell_group, pin, related, kind):
     raise libparse.LibertyError(f"no {kind} of {pin} to {related} in {cell_group.names[0]}")
 
 
-def pulse_width(cell_group, pin):
+def pulse_width(cell_group, pin, edge="rise"):
     for timing in cell_group.one("pin", pin).find("timing"):
         if timing.attributes.get("timing_type") == "min_pulse_width":
-            return libparse.matrix(timing.one("rise_constraint"))[0][CONSTRAINT_POINT[0]]
+            return libparse.matrix(timing.one(f"{edge}_constraint"))[0][CONSTRAINT_POINT[0]]
     raise libparse.LibertyError(f"no min_pulse_width of {pin} in {cell_group.names[0]}")
+
+
+def three_state_delays(cell_group, output, related):
+    """Verilog's six delays (01, 10, 0z, z1, 1z, z0) of an enable at SPECIFY_POINT."""
+    i, j = SPECIFY_POINT
+    found = {}
+    for timing in cell_group.one("pin", output).find("timing"):
+        kind = timing.attributes.get("timing_type")
+        if timing.attributes.get("related_pin") == related and kind in ("three_state_enable", "three_state_disable"):
+            found[kind] = {key: libparse.matrix(timing.one(key))[i][j] for key in ("cell_rise", "cell_fall")}
+    if len(found) != 2:
+        raise libparse.LibertyError(f"no three-state enable and disable from {related} to {output} in "
+                                    f"{cell_group.names[0]}")
+    on, off = found["three_state_enable"], found["three_state_disable"]
+    return on["cell_rise"], on["cell_fall"], off["cell_rise"], on["cell_rise"], off["cell_fall"], on["cell_fall"]
 
 
 def latch_body(cell_group, entry):
     latch = entry["latch"]
-    state, enable, data = latch["state"], latch["enable"], latch["data_in"]
-    output = next(pin["name"] for pin in entry["pins"] if pin["direction"] == "output")
-    lines = ["", f"  reg {state};", "", f"  always @({data} or {enable})", f"    if ({enable})",
-             f"      {state} = {data};", "", f"  assign {output} = {state};", "", "  specify"]
-    rise, fall = specify_delays(cell_group, output, data)
-    lines.append(f"    ({data} => {output}) = ({rise:.3f}, {fall:.3f});")
-    rise, fall = specify_delays(cell_group, output, enable)
-    lines.append(f"    (posedge {enable} => ({output} : {data})) = ({rise:.3f}, {fall:.3f});")
-    setup = constraint(cell_group, data, enable, "setup_falling")
-    hold = constraint(cell_group, data, enable, "hold_falling")
+    state, data = latch["state"], latch["data_in"]
+    enable, active_low = enable_pin(latch)
+    opening, closing = ("negedge", "posedge") if active_low else ("posedge", "negedge")
+    output = next(pin for pin in entry["pins"] if pin["direction"] == "output")
+    name = output["name"]
+    lines = ["", f"  reg {state};", "", f"  always @({data} or {enable})", f"    if ({'!' * active_low}{enable})",
+             f"      {state} = {data};", ""]
+    if output.get("three_state"):
+        read, drive = read_enable(output)
+        lines += [f"  {'bufif1' if drive else 'bufif0'} ({name}, {state}, {read});", "", "  specify"]
+    else:
+        lines += [f"  assign {name} = {state};", "", "  specify"]
+    rise, fall = specify_delays(cell_group, name, data)
+    lines.append(f"    ({data} => {name}) = ({rise:.3f}, {fall:.3f});")
+    rise, fall = specify_delays(cell_group, name, enable)
+    lines.append(f"    ({opening} {enable} => ({name} : {data})) = ({rise:.3f}, {fall:.3f});")
+    if output.get("three_state"):
+        delays = ", ".join(f"{value:.3f}" for value in three_state_delays(cell_group, name, read))
+        lines.append(f"    ({read} => {name}) = ({delays});")
+    kind = "rising" if active_low else "falling"
+    setup = constraint(cell_group, data, enable, f"setup_{kind}")
+    hold = constraint(cell_group, data, enable, f"hold_{kind}")
     for index, edge in enumerate(("posedge", "negedge")):
-        lines.append(f"    $setuphold(negedge {enable}, {edge} {data}, {setup[index]:.3f}, {hold[index]:.3f});")
-    lines += [f"    $width(posedge {enable}, {pulse_width(cell_group, enable):.3f});", "  endspecify"]
+        lines.append(f"    $setuphold({closing} {enable}, {edge} {data}, {setup[index]:.3f}, {hold[index]:.3f});")
+    width = pulse_width(cell_group, enable, "fall" if active_low else "rise")
+    lines += [f"    $width({opening} {enable}, {width:.3f});", "  endspecify"]
     return lines
 
 

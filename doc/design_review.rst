@@ -298,8 +298,15 @@ give each finding with what covers it in this project so far.
    * - U2
      - signoff does not compare BL's capacitance, so a Liberty figure taken with the driver on would pass.
      - high
-     - The project's own BL check comes with ``stl_rfbit_x1``.
-     - none yet (pending)
+     - ``make bl-check`` measures BL's charge over its swing with RE at 0 on the extracted stl_rfbit_x1
+       (``study/benches/bl_check.py``) and holds the Liberty's capacitance, rise_capacitance and
+       fall_capacitance within 1.35 of it in both directions at every Liberty corner, both as committed and
+       as ``python -m char capacitance`` measures them again.
+     - ``tests/test_bl_check.py`` (1.349 and 1.351 high, 0.741 and 0.740 low, each edge alone, the worse stored
+       value in both orders, missing and garbled inputs, and the bench against a hand calculation of the off
+       driver's junction, overlap and fringe within 0.70 to 1.02). The [[fault]] rfbit_bl_driver_on measures BL
+       again with RE at 1, and ``make bl-check`` then fails at every corner (42 times the bench at
+       typ_1p20V_25C, ``signoff run``, 2026-12-20).
    * - U3
      - Four 3 by 3 constraint tables with full bisections cost about 288 transients a corner for each latch.
      - high
@@ -309,7 +316,11 @@ give each finding with what covers it in this project so far.
        corner.
      - ``tests/test_char_latch.py`` (step counts, the bracket rule, a search that cannot decide).
        ``make lib`` took 133 to 158 transients a corner for the latch's four tables and 274 to 295 for the
-       whole cell. The time of ``make test`` on 2 cores is in the closing note of the latch's issue.
+       whole cell. For stl_rfbit_x1 it took 183 to 208 transients a corner for the four tables, over the
+       budget of 128 without wider brackets, because its setup for a falling D moves from 0.17 to 1.6 ns across
+       the slews, and 373 to 398 for the whole cell (``make lib``, 2026-12-20). ``make test`` took 1172 s on
+       2 cores before the register bit joined (closing note of the route test block's issue) and is measured
+       again with it.
    * - U4
      - A shifter in front of EN would double the data hold after wload falls.
      - medium

@@ -3,7 +3,7 @@ import klayout.db as db
 import pytest
 
 import stilra
-from stilra import cdl, gds, lslat
+from stilra import cdl, gds, lslat, rfbit
 from stilra.bands import MAX_SITES, BandCell, LayoutError, Run
 from stilra.kit import Canvas
 from tech import stl_taps
@@ -308,6 +308,32 @@ def test_latch_drawing_fails_on_a_missing_device(tmp_path):
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("MPD1 ")) + "\n")
     with pytest.raises(cdl.CdlError, match="no device MPD1"):
         lslat.draw(canvas(), cdl.read(path, "stl_lslat_x1"))
+
+
+def test_register_bit_within_its_width_goal():
+    layout = gds.build("stl_rfbit_x1")
+    sites = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width() // 480
+    print("stl_rfbit_x1:", sites, "sites")
+    assert sites <= 16
+
+
+@pytest.mark.parametrize("device", ["MNT2", "MPK1"])
+def test_register_bit_fails_on_a_missing_device(tmp_path, device):
+    text = (ROOT / "cells" / "stl_rfbit_x1" / "stl_rfbit_x1.cdl").read_text()
+    path = tmp_path / "stl_rfbit_x1.cdl"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(device + " ")) + "\n")
+    with pytest.raises(cdl.CdlError, match=f"no device {device}"):
+        rfbit.draw(canvas(), cdl.read(path, "stl_rfbit_x1"))
+
+
+def test_register_bit_fails_on_swapped_stack(tmp_path):
+    """The drawing follows the stack order of the CDL, so a stack in the other order cannot be drawn."""
+    text = (ROOT / "cells" / "stl_rfbit_x1" / "stl_rfbit_x1.cdl").read_text()
+    text = text.replace("MND2 nd gnb VSS VSS", "MND2 m gnb nd VSS").replace("MND1 m D nd VSS", "MND1 nd D VSS VSS")
+    path = tmp_path / "stl_rfbit_x1.cdl"
+    path.write_text(text)
+    with pytest.raises(LayoutError, match="MND2 joins"):
+        rfbit.draw(canvas(), cdl.read(path, "stl_rfbit_x1"))
 
 
 def test_failed_drawing_stops_the_gds_writer(monkeypatch):

@@ -12,7 +12,7 @@ FAILURES = []
 
 import klayout.db as db  # noqa: E402
 
-from . import lslat, lsup, tap  # noqa: E402
+from . import lslat, lsup, rfbit, tap  # noqa: E402
 from .functions import pin_direction  # noqa: E402,F401
 
 LIBRARY = "Stilra"
@@ -22,6 +22,7 @@ CELLS = {
     "stl_tap": (tap.Tap, {"sites": 1}),
     "stl_lsup_x1": (lsup.Lsup, {"drive": 1}),
     "stl_lslat_x1": (lslat.Lslat, {}),
+    "stl_rfbit_x1": (rfbit.Rfbit, {}),
 }
 
 

@@ -11,6 +11,7 @@ prefix `stl_`.
 | stl_tap | none | ties NWell to VDD and the substrate to VSS, also the row end cap | every view |
 | stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (13 sites) | every view |
 | stl_lslat_x1 | D, EN (both low-swing), Q | D latch, transparent while EN is 1, Q = D | every view |
+| stl_rfbit_x1 | D, GN, RE, BL | register bit: latch open while GN is 0, BL = Q while RE is 1, else high impedance (12 sites) | every view |
 
 stl_lsup_x1 is the reduced form of the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter
 for Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. On the extracted cell it reaches full swing from
@@ -23,8 +24,15 @@ latch that the EN stage clocks (28 sites). On the extracted cell it captures and
 and 1.0 V at all six corners, on 30 mismatch samples at both cold slow corners too, draws at most 2.3 nA while
 closed and 1.8 uA while open with both inputs at 0.5 V. Its hold for a rising D grows with VIN, to 6.0 ns at
 slow_1p08V_m40C from a 1.0 V domain, and the datasheet gives it at each corner. `cells/stl_lslat_x1/README.rst`
-gives its figures and the runs behind them. The cells still to come (register bit, buffer, drives, tie and fill
-cells) and every other open item are listed in `signoff/pending`.
+gives its figures and the runs behind them.
+
+stl_rfbit_x1 stores one bit of the register file at full swing and drives its column's bitline BL through a
+three-state inverter from the storage node's complement, so no bitline current reaches the stored value. It is
+drawn in 12 sites (29.03 um2), against 48.99 um2 for sg13g2_dlhq_1 and sg13g2_ebufn_2 together. signoff does not
+compare an output's capacitance, so `make bl-check` holds the Liberty's BL capacitance, committed and measured
+again, within a factor of 1.35 of a bench with the driver off at every Liberty corner.
+`cells/stl_rfbit_x1/README.rst` gives its load, sizes and figures. The cells still to come (buffer, drives, tie and
+fill cells) and every other open item are listed in `signoff/pending`.
 
 ## What you need
 
@@ -74,7 +82,7 @@ that `make` may use, as `nproc` counts them. To change that, set `JOBS`, for exa
 `make test` runs pytest, rebuilds every cell from its PCell, checks the drawn cells against the row template,
 characterises every cell again into `build/rebuilt/`, compares the static-current benches with DC operating
 points, the latch's capture delay with two plain writes and its hold at VIN 1.0 V with a second search
-(`make static-check`), writes the platform and places and routes the route test block (`make routetest`),
+(`make static-check`), holds the register bit's BL capacitance to its bench (`make bl-check`), writes the platform and places and routes the route test block (`make routetest`),
 runs `signoff run signoff/stl_cells.toml` whole, runs the paper's form of the
 shifter on the study's benches, checks the study's figures against hand calculations and second runs, prints
 the study's tables and list of misses, and prints the open items. It fails when the verdict is `SIGNOFF FAIL`
@@ -157,7 +165,8 @@ cells' GDS from `build/gds/`, and the flow's IHP parasitic rules and KLayout tec
 | routing layers | Metal2 to Metal5 | `platform/config.mk.in` |
 | kept out of repair | `stl_lsup_x1` | `DONT_USE` in the Makefile |
 
-`block/routetest/stl_routetest.sv` is a structural netlist with four `stl_lsup_x1` and four `stl_lslat_x1`,
+`block/routetest/stl_routetest.sv` is a structural netlist with four `stl_lsup_x1`, four `stl_lslat_x1` and four
+`stl_rfbit_x1`,
 each pin on a port of its own, so each low-swing input is a port of its own too. `block/routetest/synth.ys`
 reads it with Yosys's `read_slang` and writes it flat, and the flat netlist enters the flow through
 `SYNTH_NETLIST_FILES`. The flow keeps every instance and net (`dont_touch`, set after the supply pins are joined),
