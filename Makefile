@@ -8,7 +8,7 @@ export PDK_ROOT
 # cleared for the count.
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-CELLS := stl_tap stl_lsup_x1 stl_lslat_x1 stl_rfbit_x1
+CELLS := stl_tap stl_lsup_x1 stl_lslat_x1 stl_rfbit_x1 stl_buf_x8
 TAPS := stl_tap
 CORNERS := typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -25,7 +25,7 @@ REBUILT := build/rebuilt
 # Platform on stl_site and the route test block, placed and routed by the flow in $(FLOW_HOME)
 FLOW_HOME ?= /opt/orfs/flow
 PLATFORM_SOURCES := $(wildcard platform/*) lef/stl_site.lef $(TAP_DISTANCE)
-DONT_USE := stl_lsup_x1
+DONT_USE := stl_lsup_x1 stl_buf_x8
 ROUTETEST := build/routetest
 ROUTETEST_RESULTS := $(ROUTETEST)/results/stilra/stl_routetest/base
 FLOW_ARGS = -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(ROUTETEST) \

@@ -121,13 +121,21 @@ def output_capacitance(text, cell, pin, found, source):
         raise setup.SetupError(f"{source} has no pin {pin} in {cell}")
     values = {"capacitance": (found["rise"] + found["fall"]) / 2, "rise_capacitance": found["rise"],
               "fall_capacitance": found["fall"]}
-    end = text.find("timing ()", pin_match.end())
-    head, tail = text[:pin_match.end()], text[pin_match.end():end if end > 0 else len(text)]
+    # Take the pin's own attributes, up to its first inner group or its closing brace
+    depth, end = 1, pin_match.end()
+    while depth and end < len(text):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        end += 1
+    if depth:
+        raise setup.SetupError(f"{source}: pin {pin} of {cell} is not closed")
+    inner = text.find("{", pin_match.end(), end - 1)
+    stop = inner if inner >= 0 else end
+    head, own = text[:pin_match.end()], text[pin_match.end():stop]
     for name, value in values.items():
-        tail, count = re.subn(rf"^(\s*){name} : [^;]*;", rf"\g<1>{name} : {value:.6g};", tail, count=1, flags=re.M)
+        own, count = re.subn(rf"^(\s*){name} : [^;]*;", rf"\g<1>{name} : {value:.6g};", own, count=1, flags=re.M)
         if not count:
             raise setup.SetupError(f"{source}: pin {pin} of {cell} has no {name}")
-    return head + tail + (text[end:] if end > 0 else "")
+    return head + own + text[stop:]
 
 
 def remeasure_capacitance(args):

@@ -73,7 +73,8 @@ def arc_deck(cell, netlist, pins, corner, related, output, related_swing, output
     for i, j, slew, load, scale in points:
         start, ramp, hold = edge_times(slew, window(slew, load, scale))
         width = ramp + hold
-        step = width / 20
+        # Keep four steps in the trailing tenth of the hold, where ngspice's avg needs more than one point
+        step = min(width / 20, hold / 40)
         period = 2 * width + 1.0
         fall_at = start + width
         stop = start + 2 * width

@@ -1,9 +1,11 @@
 # Band drawing kit
+import re
+
 import klayout.db as db
 import pytest
 
 import stilra
-from stilra import cdl, gds, lslat, rfbit
+from stilra import buf, cdl, gds, lslat, rfbit
 from stilra.bands import MAX_SITES, BandCell, LayoutError, Run
 from stilra.kit import Canvas
 from tech import stl_taps
@@ -334,6 +336,26 @@ def test_register_bit_fails_on_swapped_stack(tmp_path):
     path.write_text(text)
     with pytest.raises(LayoutError, match="MND2 joins"):
         rfbit.draw(canvas(), cdl.read(path, "stl_rfbit_x1"))
+
+
+def test_buffer_within_its_width_goal():
+    layout = gds.build("stl_buf_x8")
+    sites = layout.top_cell().bbox_per_layer(layout.find_layer(189, 4)).width() // 480
+    print("stl_buf_x8:", sites, "sites")
+    assert sites <= 10
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda text: text.replace("ng=6", "ng=5"), "even number of fingers"),
+    (lambda text: re.sub(r"^(M[NP]0 .* )ng=\d", r"\g<1>ng=3", text, flags=re.M), "1 or 2 fingers"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("MN1 ")), "no device MN1"),
+])
+def test_buffer_drawing_refuses_a_changed_netlist(tmp_path, edit, message):
+    text = (ROOT / "cells" / "stl_buf_x8" / "stl_buf_x8.cdl").read_text()
+    path = tmp_path / "stl_buf_x8.cdl"
+    path.write_text(edit(text) + "\n")
+    with pytest.raises((LayoutError, cdl.CdlError), match=message):
+        buf.draw(canvas(), cdl.read(path, "stl_buf_x8"))
 
 
 def test_failed_drawing_stops_the_gds_writer(monkeypatch):

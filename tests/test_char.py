@@ -278,3 +278,20 @@ def test_leakage_against_hand_calculation(tmp_path):
     assert [state for state, _ in found] == [{"A": 0}, {"A": 1}]
     for _, value in found:
         assert value == pytest.approx(1.2e6, rel=1e-3)
+
+
+# Keep points in the static window
+@pytest.mark.parametrize("slew,load,scale", [(0.01, 0.001, 1.0), (0.5, 0.3, 1.0), (2.0, 0.95, 9.0)])
+def test_arc_deck_steps_fit_the_static_window(slew, load, scale):
+    """ngspice's avg fails with one point in its interval, so the largest step is at most a quarter of the
+    trailing tenth of the hold and at most a twentieth of the edge's window."""
+    corner = setup.liberty_corners()[0]
+    text = decks.arc_deck("stl_lsup_x1", ROOT / "build/extracted/stl_lsup_x1.spice", ["A", "Y", "VDD", "VSS"],
+                          corner, "A", "Y", 0.5, "negative", [(0, 0, slew, load, scale)])
+    [tran] = [line for line in text.splitlines() if line.startswith("tran ")]
+    largest = float(tran.split()[-1].rstrip("n"))
+    start, ramp, hold = decks.edge_times(slew, decks.window(slew, load, scale))
+    assert largest <= hold / 40 * (1 + 1e-6) and largest <= (ramp + hold) / 20 * (1 + 1e-6)
+    static = [line for line in text.splitlines() if line.startswith("meas tran static_a")][0]
+    begin, end = (float(word.split("=")[1].rstrip("n")) for word in static.split()[-2:])
+    assert (end - begin) / largest >= 4 * (1 - 1e-4)

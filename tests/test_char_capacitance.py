@@ -43,11 +43,17 @@ def test_replaces_only_the_pin_lines():
     ("stl_nocell", "BL", None, "has no cell stl_nocell"),
     ("stl_rfbit_x1", "Q", None, "has no pin Q"),
     ("stl_rfbit_x1", "BL", "      fall_capacitance : 0.0026;\n", "has no fall_capacitance"),
+    ("stl_other", "BL", None, "has no rise_capacitance"),
 ])
 def test_missing_parts_fail(cell, pin, edit, message):
     text = LIBERTY.replace(edit, "") if edit else LIBERTY
     with pytest.raises(setup.SetupError, match=message):
         cli.output_capacitance(text, cell, pin, FOUND, "case.lib")
+
+
+def test_unclosed_pin_fails():
+    with pytest.raises(setup.SetupError, match="is not closed"):
+        cli.output_capacitance(LIBERTY[:LIBERTY.index("timing ()")], "stl_rfbit_x1", "BL", FOUND, "case.lib")
 
 
 def test_missing_liberty_fails(tmp_path, capsys):

@@ -499,3 +499,34 @@ def test_lockstep_names_the_search_that_cannot_decide():
     with pytest.raises(search.SearchError, match="setup fall: the cell fails at 8"):
         search.lockstep(searches, lambda requests: [name == ("hold", "rise") and value >= 2.0
                                                     for name, value in requests])
+
+
+# Name each input's energy by its own edge
+@pytest.mark.parametrize("active_low", [False, True])
+def test_input_power_takes_each_edge_from_its_window(monkeypatch, active_low):
+    """D rises in window a and falls in b; EN (or GN) closes in a and c and opens in b and d. Each window's
+    energy is its letter, so a swapped rise and fall shows as swapped letters."""
+    from types import SimpleNamespace
+
+    from char import decks, latch as latch_module
+    from char.setup import SLEWS
+
+    corner = SimpleNamespace(name="typ", vdd=1.2)
+    values = {f"{kind}_{name}": 1.0 for kind in ("charge", "static") for name in "abcd"}
+    monkeypatch.setattr(decks, "parse", lambda text, expected, count: {
+        (i, 0): dict(values, low_q=0.0, high_q=1.2) if "EN" in text or "GN" in text else
+        dict(values, low_q=0.0, high_q=0.0) for i in range(count)})
+    stub = SimpleNamespace(
+        others=[], enable="GN" if active_low else "EN", active_low=active_low, data="D", output="Q",
+        cell="stl_case", corner=corner, data_power_run=lambda i, slew: None, enable_power_run=lambda i, slew: None,
+        energy=lambda found, name, width: name)
+    pool = SimpleNamespace(run=lambda name, text, init: name)
+    result = SimpleNamespace(input_power={})
+    latch_module.input_power(pool, stub, result, lambda title, runs: title, None)
+    [(_, rise, fall)] = result.input_power["D"]
+    assert set(rise) == {"a"} and set(fall) == {"b"}
+    # GN rises as it closes, in a and c; EN rises as it opens, in b and d
+    rising, falling = ({"a", "c"}, {"b", "d"}) if active_low else ({"b", "d"}, {"a", "c"})
+    for _, rise, fall in result.input_power[stub.enable]:
+        assert set(rise) <= rising and set(fall) <= falling
+        assert len(SLEWS) == len(rise) == len(fall)

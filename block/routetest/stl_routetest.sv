@@ -9,7 +9,9 @@ module stl_routetest (
   input  logic [3:0] rfbit_d,
   input  logic [3:0] rfbit_gn,
   input  logic [3:0] rfbit_re,
-  output tri   [3:0] rfbit_bl
+  output tri   [3:0] rfbit_bl,
+  input  logic [3:0] buf_a,
+  output logic [3:0] buf_x
 );
   // Shift four single inputs up
   stl_lsup_x1 u_lsup0 (.A(lsup_a[0]), .Y(lsup_y[0]));
@@ -28,4 +30,10 @@ module stl_routetest (
   stl_rfbit_x1 u_rfbit1 (.D(rfbit_d[1]), .GN(rfbit_gn[1]), .RE(rfbit_re[1]), .BL(rfbit_bl[1]));
   stl_rfbit_x1 u_rfbit2 (.D(rfbit_d[2]), .GN(rfbit_gn[2]), .RE(rfbit_re[2]), .BL(rfbit_bl[2]));
   stl_rfbit_x1 u_rfbit3 (.D(rfbit_d[3]), .GN(rfbit_gn[3]), .RE(rfbit_re[3]), .BL(rfbit_bl[3]));
+
+  // Buffer four lines
+  stl_buf_x8 u_buf0 (.A(buf_a[0]), .X(buf_x[0]));
+  stl_buf_x8 u_buf1 (.A(buf_a[1]), .X(buf_x[1]));
+  stl_buf_x8 u_buf2 (.A(buf_a[2]), .X(buf_x[2]));
+  stl_buf_x8 u_buf3 (.A(buf_a[3]), .X(buf_x[3]));
 endmodule

@@ -21,7 +21,7 @@ module stl_lsup_x1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (1.680, 0.551);
+    (A => Y) = (1.679, 0.551);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ FAILURES = []
 
 import klayout.db as db  # noqa: E402
 
-from . import lslat, lsup, rfbit, tap  # noqa: E402
+from . import buf, lslat, lsup, rfbit, tap  # noqa: E402
 from .functions import pin_direction  # noqa: E402,F401
 
 LIBRARY = "Stilra"
@@ -23,6 +23,7 @@ CELLS = {
     "stl_lsup_x1": (lsup.Lsup, {"drive": 1}),
     "stl_lslat_x1": (lslat.Lslat, {}),
     "stl_rfbit_x1": (rfbit.Rfbit, {}),
+    "stl_buf_x8": (buf.Buf, {"drive": 8}),
 }
 
 

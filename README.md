@@ -12,6 +12,7 @@ prefix `stl_`.
 | stl_lsup_x1 | A (low-swing), Y | Y = !A, single-supply level-up shifter (13 sites) | every view |
 | stl_lslat_x1 | D, EN (both low-swing), Q | D latch, transparent while EN is 1, Q = D | every view |
 | stl_rfbit_x1 | D, GN, RE, BL | register bit: latch open while GN is 0, BL = Q while RE is 1, else high impedance (12 sites) | every view |
+| stl_buf_x8 | A, X | X = A, word-line and read buffer with the output current of sg13g2_buf_8 (9 sites) | every view |
 
 stl_lsup_x1 is the reduced form of the shifter of "High Performance Single Supply CMOS Inverter Level up Shifter
 for Multi-Supply Voltages Domains", rebuilt for sg13_lv devices. On the extracted cell it reaches full swing from
@@ -31,8 +32,12 @@ three-state inverter from the storage node's complement, so no bitline current r
 drawn in 12 sites (29.03 um2), against 48.99 um2 for sg13g2_dlhq_1 and sg13g2_ebufn_2 together. signoff does not
 compare an output's capacitance, so `make bl-check` holds the Liberty's BL capacitance, committed and measured
 again, within a factor of 1.35 of a bench with the driver off at every Liberty corner.
-`cells/stl_rfbit_x1/README.rst` gives its load, sizes and figures. The cells still to come (buffer, drives, tie and
-fill cells) and every other open item are listed in `signoff/pending`.
+`cells/stl_rfbit_x1/README.rst` gives its load, sizes and figures.
+
+stl_buf_x8 is a two-stage buffer whose output stage has the widths of sg13g2_buf_8's in six fingers as tall as
+the band, so it fits in 9 sites (21.77 um2) against the kit cell's 23.59 um2. `cells/stl_buf_x8/README.rst`
+compares the two from one run. The cells still to come (the four-times shifter, the inverter, the tie and fill
+cells) and every other open item are listed in `signoff/pending`.
 
 ## What you need
 
@@ -163,10 +168,10 @@ cells' GDS from `build/gds/`, and the flow's IHP parasitic rules and KLayout tec
 | power grid | Metal1 followpins at the rail width of `tech/stl_row.py` (0.26 um), TopMetal1 straps 2.2 um and TopMetal2 straps 2.0 um wide at a 20 um pitch, with stacked via arrays onto the rails | `platform/pdn.tcl.in` |
 | gap fill | `stl_tap` in every gap, until `stl_fill_1` and `stl_fill_4` exist | `platform/config.mk.in` |
 | routing layers | Metal2 to Metal5 | `platform/config.mk.in` |
-| kept out of repair | `stl_lsup_x1` | `DONT_USE` in the Makefile |
+| kept out of repair | `stl_lsup_x1` and `stl_buf_x8` | `DONT_USE` in the Makefile |
 
-`block/routetest/stl_routetest.sv` is a structural netlist with four `stl_lsup_x1`, four `stl_lslat_x1` and four
-`stl_rfbit_x1`,
+`block/routetest/stl_routetest.sv` is a structural netlist with four each of `stl_lsup_x1`, `stl_lslat_x1`,
+`stl_rfbit_x1` and `stl_buf_x8`,
 each pin on a port of its own, so each low-swing input is a port of its own too. `block/routetest/synth.ys`
 reads it with Yosys's `read_slang` and writes it flat, and the flat netlist enters the flow through
 `SYNTH_NETLIST_FILES`. The flow keeps every instance and net (`dont_touch`, set after the supply pins are joined),
