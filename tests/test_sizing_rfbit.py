@@ -25,8 +25,6 @@ def passing_row():
 # Recorded output
 @pytest.mark.parametrize("deck", sorted(rfbit.DECKS))
 def test_recorded_output_gives_every_figure(deck):
-    if not (CASES / f"typ_{deck}.log").is_file():
-        pytest.skip(f"no recorded {deck} output")
     found = rfbit.measured(recorded(deck), rfbit.DECKS[deck])
     print(f"{deck}: {len(found)} figures")
     assert set(found) == set(rfbit.DECKS[deck])

@@ -428,3 +428,21 @@ class BandCell:
             self.canvas.pin(net, boxes[0])
             for box in boxes[1:]:
                 self.canvas.cell.shapes(self.canvas.layer("metal1_pin")).insert(box)
+
+
+def produce(pcell, name, draw):
+    """Draw a band cell's PCell from its CDL. KLayout swallows an exception raised here and keeps the cell as
+    far as it was drawn, so the failure is also recorded for the GDS writer."""
+    from . import FAILURES, ROOT
+    from .cdl import read
+    from .kit import Canvas
+
+    path = pcell.cdl or str(ROOT / "cells" / name / f"{name}.cdl")
+    try:
+        sites, faults = draw(Canvas(pcell.layout, pcell.cell), read(path, name))[:2]
+        if faults:
+            raise LayoutError("; ".join(faults))
+    except Exception as error:
+        FAILURES.append(f"{name}: {error}")
+        raise
+

@@ -1,10 +1,7 @@
 # stl_buf family
 import klayout.db as db
 
-from . import FAILURES, ROOT
-from .bands import BandCell, LayoutError, Run
-from .cdl import read
-from .kit import Canvas
+from .bands import BandCell, LayoutError, Run, produce
 from .lslat import straps
 from .lsup import offset
 
@@ -155,13 +152,4 @@ class Buf(db.PCellDeclarationHelper):
         return f"stl_buf_x{self.drive}"
 
     def produce_impl(self):
-        name = f"stl_buf_x{self.drive}"
-        path = self.cdl or str(ROOT / "cells" / name / f"{name}.cdl")
-        try:
-            circuit = read(path, name)
-            sites, faults = draw(Canvas(self.layout, self.cell), circuit)
-            if faults:
-                raise LayoutError("; ".join(faults))
-        except Exception as error:
-            FAILURES.append(f"{name}: {error}")
-            raise
+        produce(self, f"stl_buf_x{self.drive}", draw)

@@ -1,10 +1,7 @@
 # stl_lslat family
 import klayout.db as db
 
-from . import FAILURES, ROOT
-from .bands import BandCell, LayoutError, Run
-from .cdl import read
-from .kit import Canvas
+from .bands import BandCell, LayoutError, Run, produce
 from .lsup import finger, first_stage, offset, step
 from tech.stl_row import nm
 
@@ -369,13 +366,4 @@ class Lslat(db.PCellDeclarationHelper):
         return "stl_lslat_x1"
 
     def produce_impl(self):
-        name = "stl_lslat_x1"
-        path = self.cdl or str(ROOT / "cells" / name / f"{name}.cdl")
-        try:
-            circuit = read(path, name)
-            sites, faults = draw(Canvas(self.layout, self.cell), circuit)
-            if faults:
-                raise LayoutError("; ".join(faults))
-        except Exception as error:
-            FAILURES.append(f"{name}: {error}")
-            raise
+        produce(self, "stl_lslat_x1", draw)

@@ -1,10 +1,7 @@
 # stl_lsup family
 import klayout.db as db
 
-from . import FAILURES, ROOT
-from .bands import BandCell, LayoutError, Run
-from .cdl import read
-from .kit import Canvas
+from .bands import BandCell, Run, produce
 
 # Horizontal tracks: the gap between the bands, and the one for pin A over the empty PMOS band
 GAP = 6
@@ -185,13 +182,4 @@ class Lsup(db.PCellDeclarationHelper):
         return f"stl_lsup_x{self.drive}"
 
     def produce_impl(self):
-        name = f"stl_lsup_x{self.drive}"
-        path = self.cdl or str(ROOT / "cells" / name / f"{name}.cdl")
-        try:
-            circuit = read(path, name)
-            sites, faults = draw(Canvas(self.layout, self.cell), circuit, self.drive)
-            if faults:
-                raise LayoutError("; ".join(faults))
-        except Exception as error:
-            FAILURES.append(f"{name}: {error}")
-            raise
+        produce(self, f"stl_lsup_x{self.drive}", lambda canvas, circuit: draw(canvas, circuit, self.drive))

@@ -1,10 +1,7 @@
 # stl_rfbit family
 import klayout.db as db
 
-from . import FAILURES, ROOT
-from .bands import BandCell, LayoutError, Run
-from .cdl import read
-from .kit import Canvas
+from .bands import BandCell, Run, produce
 from .lslat import bridge, straps
 from .lsup import finger, offset
 
@@ -246,13 +243,4 @@ class Rfbit(db.PCellDeclarationHelper):
         return "stl_rfbit_x1"
 
     def produce_impl(self):
-        name = "stl_rfbit_x1"
-        path = self.cdl or str(ROOT / "cells" / name / f"{name}.cdl")
-        try:
-            circuit = read(path, name)
-            sites, faults = draw(Canvas(self.layout, self.cell), circuit)
-            if faults:
-                raise LayoutError("; ".join(faults))
-        except Exception as error:
-            FAILURES.append(f"{name}: {error}")
-            raise
+        produce(self, "stl_rfbit_x1", draw)
