@@ -2,7 +2,8 @@
 import re
 from dataclasses import dataclass, field
 
-from .setup import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, kit_models, spice_options
+from .run import RunError
+from .setup import DELAY_SHARE, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS, kit_models, spice_options
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MARK = "@point"
@@ -280,3 +281,29 @@ def closing_deck(cell, netlist, pins, corner, data, enable, states, output, step
                   f"let level = v(s{index}_{output.lower()})[last]", "print supply", "print level"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settle_grid(label, run, is_settled, attempts):
+    """Run every slew and load point until is_settled holds, within a bounded number of runs, each with a
+    three times longer window for the points that did not. run(attempt, rows) takes rows of (i, j, slew, load,
+    scale) and returns the parsed points. Returns the points and the number of transients run."""
+    grid = {(i, j): (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
+    scale = {point: 1.0 for point in grid}
+    pending, found, transients = sorted(grid), {}, 0
+    for attempt in range(attempts):
+        rows = [(i, j, *grid[(i, j)], scale[(i, j)]) for i, j in pending]
+        parsed = run(attempt, rows)
+        transients += len(rows)
+        missing = []
+        for point in pending:
+            if is_settled(parsed[point], *grid[point], scale[point]):
+                found[point] = parsed[point]
+            else:
+                scale[point] *= 3
+                missing.append(point)
+        if not missing:
+            return found, transients
+        pending = missing
+    where = ", ".join(f"slew {grid[point][0]} ns load {grid[point][1]} pF" for point in pending[:3])
+    raise RunError(f"{label}: {len(pending)} points unsettled after {attempts} runs ({where})")
+

@@ -74,32 +74,19 @@ def sense(function, related, inputs):
 
 
 def arc_points(pool, cell, corner, name, build):
-    """Run every grid point until both its edges settle inside their windows, within a bounded number
-    of runs, each with a longer window for the points that did not. build(rows) gives the deck of the
-    pending points. Returns the points and the number of transients run."""
-    points = {(i, j): (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
-    scale = {point: 1.0 for point in points}
-    pending, found, transients = sorted(points), {}, 0
-    for attempt in range(ATTEMPTS):
-        rows = [(i, j, *points[(i, j)], scale[(i, j)]) for i, j in pending]
+    """Run every grid point until both its edges settle inside their windows; build(rows) gives the deck of
+    the pending points. Returns the points and the number of transients run."""
+    def run(attempt, rows):
         text = pool.run(f"{cell}_{name}_{corner.name}_{attempt}", build(rows), decks.spiceinit(corner))
-        transients += len(rows)
-        parsed = decks.parse(text, decks.ARC_MEASURES, len(pending))
-        missing = []
-        for point in pending:
-            values = parsed[point]
-            if decks.settled(values, *points[point], scale[point]):
-                values["span"] = decks.span(*points[point], scale[point])
-                found[point] = values
-            else:
-                scale[point] *= 3
-                missing.append(point)
-        if not missing:
-            return found, transients
-        pending = missing
-    where = ", ".join(f"slew {points[point][0]} ns load {points[point][1]} pF" for point in pending[:3])
-    raise RunError(f"{cell} {name.replace('_', ' to ')} at {corner.name}: {len(pending)} points unsettled after "
-                   f"{ATTEMPTS} runs ({where})")
+        return decks.parse(text, decks.ARC_MEASURES, len(rows))
+
+    def is_settled(values, slew, load, scale):
+        if not decks.settled(values, slew, load, scale):
+            return False
+        values["span"] = decks.span(slew, load, scale)
+        return True
+
+    return decks.settle_grid(f"{cell} {name.replace('_', ' to ')} at {corner.name}", run, is_settled, ATTEMPTS)
 
 
 def tables(points, corner, swing, arc_sense):

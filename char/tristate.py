@@ -112,31 +112,17 @@ def settled(latch, values, slew, load, scale):
 
 
 def points(pool, latch, read, drive, sequence, init):
-    """Every grid point until its edges settle, within a bounded number of runs, each with longer windows
-    for the points that did not."""
-    grid = {(i, j): (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
-    scale = {point: 1.0 for point in grid}
-    pending, found, transients = sorted(grid), {}, 0
+    """Every grid point until its edges settle, within a bounded number of runs."""
     name = f"{read} to {latch.output}"
-    for attempt in range(ATTEMPTS):
-        runs = [point_run(latch, read, drive, i, j, *grid[(i, j)], scale[(i, j)]) for i, j in pending]
+
+    def run(attempt, rows):
+        runs = [point_run(latch, read, drive, *row) for row in rows]
         text = pool.run(f"{latch.cell}_{read}_{latch.output}_{latch.corner.name}_{attempt}", sequence(name, runs),
                         init)
-        transients += len(runs)
-        parsed = decks.parse(text, MEASURES, len(pending))
-        missing = []
-        for point in pending:
-            if settled(latch, parsed[point], *grid[point], scale[point]):
-                found[point] = parsed[point]
-            else:
-                scale[point] *= 3
-                missing.append(point)
-        if not missing:
-            return found, transients
-        pending = missing
-    where = ", ".join(f"slew {grid[point][0]} ns load {grid[point][1]} pF" for point in pending[:3])
-    raise RunError(f"{latch.cell} {name} at {latch.corner.name}: {len(pending)} points unsettled after {ATTEMPTS} "
-                   f"runs ({where})")
+        return decks.parse(text, MEASURES, len(runs))
+
+    return decks.settle_grid(f"{latch.cell} {name} at {latch.corner.name}", run,
+                             lambda values, *point: settled(latch, values, *point), ATTEMPTS)
 
 
 def tables(found):

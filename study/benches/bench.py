@@ -1,4 +1,5 @@
 # Signoff command benches
+import math
 import os
 import re
 import subprocess
@@ -99,3 +100,27 @@ def figures(text):
                 raise BenchError(f"{match.group(1)} is printed twice")
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def control_deck(run, title, body, control, end_mark):
+    """A deck on the run's header and netlists with a .control block that ends by printing end_mark."""
+    lines = [f"* {title}", f".include {run.header}"]
+    lines += [f".include {path}" for path in run.netlists]
+    lines += [f"VDD vdd 0 {run.vdd:g}"] + body
+    lines += [".control"] + control + [f"echo {end_mark}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measured(text, names, end_mark):
+    """The named figures of one deck's output; a cut or garbled output fails."""
+    if end_mark not in text:
+        raise BenchError("ngspice output ends before the end of the deck")
+    found = figures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{name} is not a number")
+    return {name: found[name] for name in names}
+

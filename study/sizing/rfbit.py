@@ -12,7 +12,8 @@ for folder in (ROOT, ROOT / "pcells", ROOT / "study" / "benches"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from bench import BenchError, Run, figures  # noqa: E402
+import bench  # noqa: E402
+from bench import BenchError, Run  # noqa: E402
 
 from char import setup  # noqa: E402
 from stilra import cdl  # noqa: E402
@@ -78,11 +79,7 @@ def pwl(vdd, start, changes):
 
 
 def deck(run, title, body, control):
-    lines = [f"* {CELL} {title}", f".include {run.header}"]
-    lines += [f".include {path}" for path in run.netlists]
-    lines += [f"VDD vdd 0 {run.vdd:g}"] + body
-    lines += [".control"] + control + [f"echo {END_MARK}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return bench.control_deck(run, f"{CELL} {title}", body, control, END_MARK)
 
 
 def offcap_deck(run):
@@ -237,17 +234,7 @@ DECKS = {
 
 
 def measured(text, names):
-    """The named figures of one deck's output; a cut or garbled output fails."""
-    if END_MARK not in text:
-        raise BenchError("ngspice output ends before the end of the deck")
-    found = figures(text)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
-    for name in names:
-        if not math.isfinite(found[name]):
-            raise BenchError(f"{name} is not a number")
-    return {name: found[name] for name in names}
+    return bench.measured(text, names, END_MARK)
 
 
 def off_capacitance(found, vdd):
